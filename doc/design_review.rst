@@ -1,0 +1,137 @@
+Design review
+=============
+
+The plan of the macro was read against the specification by reviewers who had no part in it.
+Each finding below was worked out by hand calculation on a concrete case. The table keeps the
+failing case, its severity, the fix taken and the bench or test of this project that covers it.
+Every finding came from reading and hand calculation; the "Covered by" column names the run
+that now measures it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With only leakage on the clamp diode, ``vcl`` rises to 0.15 V to 0.4 V below VDD. At sf,
+       1.08 V, 0 C the long pass devices then sit below threshold, so reads after idle or
+       standby and precharge after a write fail, and trim mode runs the pair 0.3 V higher than
+       reads do.
+     - Blocks residual_offset; risks bit_errors and bitline_split.
+     - A long-channel NMOS bleed of a few uA on each clamp, on whenever the macro is awake.
+       Pass devices are sized against VDD - vcl at that current. Benches run warm-up cycles.
+     - ``read`` bench (read after an opposite write, read after 1 us of men = 0), ``trim``
+       bench (``vcl_trim`` beside ``vcl_sae``).
+   * - R2
+     - A search on the sign of q stops below the crossing: at tt with a 3.75 mV step and
+       +5.55 mV offset it ends 3.68 mV off where the next code leaves 0.08 mV.
+     - Blocks residual_offset.
+     - One unit load (half a step) on the q = 1 side while trm = 1, so the search settles on
+       the nearest code; odd-majority firings.
+     - ``tests/test_trim_search.py`` (offsets of +(k + 0.4) and -(k + 0.4) steps), the
+       ``residual_offset`` row.
+   * - R3
+     - The trim step follows the pair's Id/gm, 3.5 times apart from ss to ff and 20% to 45%
+       from 27 C to the corner temperature, while Vt mismatch does not, so a large correction
+       chosen at 27 C is off by several mV hot or cold.
+     - Blocks residual_offset.
+     - Small offset before trim (pair W L about 8 um2), step at most 2.5 mV at ff.
+     - ``trim`` bench (``step_27c_mv`` and ``step_corner_mv``), ``residual_offset`` over 20
+       seeds at five corners.
+   * - R4
+     - In standby a single diode drops only 0.15 V to 0.2 V at leakage current, so leakage
+       barely falls, and a short window measures ``vcl`` settling, not leakage.
+     - Blocks standby_current.
+     - Split clamp: wide diode off in standby, narrow diode always on. The standby bench holds
+       12 us from a start in standby and compares two 1 us windows.
+     - ``standby`` bench (``array_na``, ``window_change_pct``); the march's read after
+       standby.
+   * - R5
+     - The cell current is the same at sf and ss, but a sae chain of kit inverters is about
+       1.6 times faster at sf, so the split at sae is smallest at sf.
+     - Risks bitline_split.
+     - sae delay from NMOS-limited stages that track the cell.
+     - ``read`` bench, ``bitline_split`` row at five corners.
+   * - R6
+     - The access chain was budgeted 0.6 ns to 1.2 ns short (sense decision at 0.10 V
+       overdrive, flip-flop clock to q, pair gate load).
+     - Risks access_time; loses the stretch goal.
+     - 1.1 ns budgeted for sensing; target 3.3 ns against 4.0 ns; shortest pass lengths from
+       the measured Vt(L).
+     - ``read`` bench, ``access_time`` and ``access_time_stretch`` rows.
+   * - R7
+     - The energy budget left out about 0.66 pF of long-channel precharge gates and the mux
+       gates, giving 2.3 pJ to 2.7 pJ against 2.5 pJ.
+     - Risks read_energy.
+     - Precharge widths are the smallest that restore the bitlines at sf; energy measured on
+       the first macro.
+     - ``read`` bench, ``read_energy`` row at tt.
+   * - R8
+     - A source line that moves to ``vcl`` while a word line is high can flip the whole row
+       (fs, 1.08 V, 85 C).
+     - Minor.
+     - slp is registered, acted on at a cycle boundary, and accesses are blocked in standby
+       and in the wake cycle.
+     - ``startup`` bench (slp raised inside a read, data read back after the wake).
+   * - R9
+     - About 250 CPU minutes of benches and faults exceed 30 minutes on 8 cores, and a 25
+       minute march meets the default 30 minute run limit.
+     - Minor.
+     - The march sets ``minutes = 60``; faults aim at short benches.
+     - The wall time that ``.ci/run`` prints.
+
+Second reading of the plan
+--------------------------
+
+A second reading of the plan and the specification found four more cases, again by hand
+calculation. Each was then checked against the macro as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - After a long cold standby (sf, 1.08 V, 0 C) leakage is tiny, so ``vcl`` and the bitlines
+       creep up about 0.2 V. A 3 uA bleed alone pulls only 30 fC in the wake cycle, so the
+       first read sees bitlines about 0.1 V high and the long mux devices barely conduct.
+     - Risks bit_errors after standby.
+     - A pull-down on ``vcl`` (W = 0.15 um, L = 1 um) is on during the wake cycle, on top of
+       the bleed. In the slice benches ``vcl`` rose to 0.81 V in standby at sf and was at
+       0.51 V by the end of the wake cycle, below its awake level of 0.62 V.
+     - ``startup`` bench: 20 us of standby with the clock stopped, wake and read back, at
+       every corner.
+   * - S2
+     - A NAND SR latch on the sense nodes loads them according to the last q, so the offset
+       moves by about two trim steps with the previous read.
+     - Risks residual_offset.
+     - dout puts identical inverters between so/sob and a NOR latch, so the sense nodes see
+       the same load whatever q holds.
+     - ``trim`` bench runs with dout connected. A residual measured after a previous q of 0
+       and of 1 separately was not run.
+   * - S3
+     - The residual was judged in trim mode, where precharge holds the inputs and ``vcl``
+       sits 20 mV to 55 mV higher than at sae in a read, so the trim correction differs from
+       the one that a read sees.
+     - Risks residual_offset.
+     - The code is searched in trim mode, but ``trim.residual_mv`` is measured with trm = 0:
+       precharge released, the inputs floating on the bitline loads, and a known differential
+       set by a current pulse on the bitline before sae, after one read cycle.
+     - ``trim`` bench (``vcl_sae``), ``trimstep`` bench (``vcl_trim_*`` beside
+       ``vcl_sae_*``).
+   * - S4
+     - If the macro registered tc, a sequencer that reads q in the cycle after it sets a code
+       would read the result of the previous code and end two steps off.
+     - Risks residual_offset through the sequencer.
+     - tc is not registered: the code present at a cycle's sense enable decides that cycle's
+       q, and trm is registered like every control input. The README's port table states it.
+     - The sequencer and its cocotb bench are not built yet; they are on the pending list
+       with this rule.

@@ -1,0 +1,80 @@
+"""Trim search"""
+
+import pytest
+
+from tools import trim_search
+
+STEP = 2.0e-3
+
+
+@pytest.mark.parametrize("steps", [k + 0.4 for k in range(0, 7)] + [-(k + 0.4) for k in range(0, 7)])
+def test_search_finds_nearest_code(steps):
+    offset = steps * STEP
+    code = trim_search.search(trim_search.model_comparator(offset, STEP))
+    residual = offset - trim_search.correction(code, STEP)
+    print("offset %+.2f steps: code %d, residual %+.3f steps" % (steps, code, residual / STEP))
+    assert code == trim_search.nearest_code(offset, STEP)
+    assert abs(residual) <= STEP / 2
+
+
+@pytest.mark.parametrize("steps", [-7.4, -3.6, -0.1, 0.1, 2.6, 7.4])
+def test_residual_within_half_a_step(steps):
+    offset = steps * STEP
+    code = trim_search.search(trim_search.model_comparator(offset, STEP))
+    assert abs(offset - trim_search.correction(code, STEP)) <= STEP / 2 + 1e-15
+
+
+def test_offset_beyond_range_saturates():
+    assert trim_search.search(trim_search.model_comparator(20 * STEP, STEP)) == 15
+    assert trim_search.search(trim_search.model_comparator(-20 * STEP, STEP)) == 0
+
+
+def test_without_half_step_search_stops_below():
+    # the same search on a comparator without the trim-mode load leaves up to a whole step
+    offset = 1.4 * STEP
+
+    def fire(code):
+        return 1 if offset - trim_search.correction(code, STEP) > 0 else 0
+
+    code = trim_search.search(fire)
+    assert code != trim_search.nearest_code(offset, STEP)
+
+
+def test_majority_votes():
+    answers = iter([1, 0, 1, 0, 0])
+    assert trim_search.majority(lambda code: next(answers), 3, 5) == 0
+    answers = iter([0, 1, 1])
+    assert trim_search.majority(lambda code: next(answers), 3, 3) == 1
+
+
+def test_even_votes_refused():
+    with pytest.raises(ValueError):
+        trim_search.majority(lambda code: 1, 3, 4)
+
+
+def test_garbled_firing_fails():
+    with pytest.raises(ValueError):
+        trim_search.search(lambda code: None)
+    with pytest.raises(ValueError):
+        trim_search.search(lambda code: 0.5)
+
+
+def test_bisect_crossing_both_orders():
+    crossing = 0.3e-6
+    low, high = trim_search.bisect_crossing(lambda x: 1 if x > crossing else 0, -2e-6, 2e-6, 12)
+    assert low <= crossing <= high and high - low < 2e-9
+    crossing = -0.7e-6
+    low, high = trim_search.bisect_crossing(lambda x: 1 if x > crossing else 0, -2e-6, 2e-6, 12)
+    assert low <= crossing <= high and high - low < 2e-9
+
+
+def test_bisect_bad_bracket_fails():
+    with pytest.raises(ValueError):
+        trim_search.bisect_crossing(lambda x: 1, -1.0, 1.0, 5)
+
+
+def test_worst_keeps_sign_in_both_orders():
+    assert trim_search.worst([1.5, -3.0, 2.0]) == -3.0
+    assert trim_search.worst([-3.0, 1.5, 2.0]) == -3.0
+    assert trim_search.worst([3.0, -1.5]) == 3.0
+    assert trim_search.worst([-1.5, 3.0]) == 3.0

@@ -1,0 +1,114 @@
+# renfold-sense
+
+renfold-sense is a 64-word by 4-bit single-port synchronous SRAM macro on IHP SG13G2, built from
+sg13_lv devices for the weight and scratch buffers of an inference accelerator. It reads at
+100 MHz from 1.08 V to 1.32 V and from 0 C to 85 C. The array uses the clamped source-line and
+bit-line scheme (K. Nii et al., "A Low Power SRAM using Auto-Backgate-Controlled MT-CMOS",
+ISLPED 1998, section 4): a diode-connected PMOS sets a clamp node `vcl` about one threshold below
+the array supply, the bitlines rest at `vcl`, and in standby the cells' source line moves onto
+it. Four NMOS-input StrongARM sense amplifiers, each with a 4-bit trim of switched latch loads,
+sit behind 4:1 column muxes.
+
+Every block is a hand-written ngspice subcircuit in `cells/`, one block a file, with the reason
+for each size beside the device.
+
+## Block diagram
+
+```
+ clk men wen a[5:0] d[3:0]        slp   trm          tc0..tc3[3:0]
+  |   |   |    |      |            |     |                |
++-v---v---v----v------v------------v-----v-+              |
+| ctrl: input registers, clock buffer,     |              |
+| timing of pc, wle, sae, wde; sleep, trim |              |
++---+--------+-----------+--------+--------+              |
+    | ra,wle | ca        | wde,d  | pc,sae,stby,wake,trim |
++---v---+ +--v-----+ +---v----+   |                       |
+|rowdec | | coldec | | wdrv x4|   |                       |
++---+---+ +---+----+ +---+----+   |                       |
+    | wl[15:0]| cs[3:0]  | dl,dlb |                       |
++---v---------+----------+--------v-----------------------v-+
+| array 16x16 bitcell    | slice x4: clamp and source-line   |
+| bl/blb[15:0], sl[3:0]  | switch, 4 precharge-and-hold      |
+|                        | columns, 4:1 mux, trimmed sense   |
+|                        | amplifier                         |
++------------------------+-------------------+---------------+
+                                             | so/sob x4
+                                      +------v------+
+                                      | dout x4     |--> q[3:0]
+                                      +-------------+
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Ports
+
+| Port | Dir | Function |
+|---|---|---|
+| clk | in | clock; men, wen, a, d, slp and trm are sampled on its rising edge |
+| men | in | macro enable; 0 makes the cycle a no-operation |
+| wen | in | 1 writes d into a, 0 reads a onto q |
+| a[5:0] | in | address; a[5:2] row, a[1:0] column within each bit's group of four |
+| d[3:0] | in | write data |
+| q[3:0] | out | read data; holds until the next read or trim firing |
+| slp | in | standby; registered, acted on at the cycle boundary with the word lines low. Accesses are ignored while the registered slp is 1 and in the wake cycle after it falls. The clock may stop during standby |
+| trm | in | trim mode, registered; precharge holds every sense input at `vcl` and each cycle fires all four sense amplifiers onto q |
+| tc0..tc3[3:0] | in | trim code of each sense amplifier, offset binary, not registered: it reaches the sense amplifier directly, so the code present during a cycle's sense enable decides that cycle's q. Change tc only while clk is low and before the rising edge of the cycle that fires on it, and read q in that same cycle |
+| vdd | supply | periphery |
+| vdda | supply | array, clamps, source-line switches, precharge (same voltage as vdd) |
+| vss | ground | |
+
+In SPICE the buses are separate pins: `sram64x4 clk men wen a5 .. a0 d3 .. d0 q3 .. q0 slp trm
+tc0_3 .. tc0_0 tc1_3 .. tc3_0 vdd vdda vss`. Raising a trim code moves the decision towards
+q = 0. After power-up the input registers hold no defined value until the first rising edge, so
+start with at least two cycles of men = 0.
+
+## Set-up and use
+
+The project needs `signoff`, the sign-off command of this workplace, with ngspice 45 and the
+IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off; a
+run that ends SIGNOFF OPEN has every failure on the pending list, `signoff/pending`.
+
+On a fresh machine, one command sets up and runs the main job, the march of the whole macro at
+the typical corner:
+
+    make setup march
+
+and one command sets up and runs the tests:
+
+    make setup test
+
+Other targets: `make bench BENCH=read CORNER=ss` runs one bench at one corner, `make signoff`
+runs the whole sign-off (about an hour on 8 cores), and `make pending` prints the open items.
+`.ci/run` installs what it uses, runs the tests and then `signoff run` on each configuration in
+`signoff/`, and prints the pending list and its own wall time.
+
+## Benches
+
+| Bench | What it simulates | Figures |
+|---|---|---|
+| march | whole macro from a checkerboard: 16 words (one per row, all four mux columns) written and read, 0.2 us of clamped standby, read again, inverse written and read | bit_errors |
+| read | whole macro after warm-up: a read right after a write of the opposite value in the same column, both data values, and reads after 1 us of men = 0 | access_ns, split_mv (bitlines at sae), split_dl_mv, energy_pj |
+| trim | slice with one column of cells per sample: 4-bit search at 27 C in trim mode, then the offset in reads (precharge released, a known differential set on the bitline before sae) at the corner's temperature | residual_mv, offset_mv (mid code), code |
+| trimstep | slice without mismatch: offsets at codes 4 and 12 at 27 C and at the corner, `vcl` in trim mode and at sae in a read | step_27c_mv, step_corner_mv, vcl_trim_*, vcl_sae_* |
+| noise | slice amplifier in its integration phase, .noise integrated to one over twice the sensing phase's length (an estimate) | input_mv, sense_ns |
+| standby | whole macro from a start in standby, clock stopped, 20 us; means of the vdda current over 18-19 us and 19-20 us | array_na, window_change_pct, periphery_na |
+| startup | whole macro: supply ramp into standby, wake, write, read, slp raised inside a read, 20 us of standby with the clock stopped, wake and read back | errors |
+| vt | single devices: Vt against length and body bias, clamp diode Vsg | vt_*, vsg_* |
+
+The decks `march.sp`, `read.sp`, `standby.sp` and `startup.sp` are generated by
+`tools/make_benches.py` from cycle tables; CI regenerates them and fails if they differ from the
+committed ones. Block benches used while sizing are in `benches/blocks/` with their own
+configurations (`signoff sim benches/blocks/slice.toml slice_read --corner tt`).
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| cells/ | one block a file: bitcell, row16, array, rowdec, coldec, wdrv, clamp, pcol, mux4, sa, slice, ctrl, dout, and the top `sram64x4` |
+| benches/ | the macro and slice benches that signoff runs, and `blocks/` |
+| tools/ | trim search, trim bench driver, noise integrator, bench generator |
+| tests/ | pytest tests of the measurement code |
+| doc/ | design review, design notes |
+| signoff/ | renfold.toml, the locked limits renfold.limits.toml, pending |
