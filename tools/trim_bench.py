@@ -18,8 +18,9 @@ CYCLES = 2
 WIRE_FF = 22.0
 JUNCTIONS_FF = 5.0
 ROWS = 16
+# ngspice's transient is noiseless, so one firing decides a trial
 VOTES = 1
-INJECT_RANGE = 3.0e-6
+INJECT_RANGE = 5.0e-6
 ITERATIONS = 8
 MID_CODE = 8
 STEP_CODES = (4, 12)
@@ -28,7 +29,7 @@ READ_END = 3.2e-9
 
 
 def deck_text(header, netlist, vdd, tclk):
-    """Slice with four columns of bitcells, every control through a kit buffer."""
+    """Slice with one column of bitcells and three of capacitance, controls through kit buffers."""
     lines = [
         "* trim bench of the read slice",
         ".include %s" % header,
@@ -186,11 +187,14 @@ def trim_sample(bench, temp):
     code = trim_search.search(bench.fire_trim, votes=VOTES)
     print("searched code %d" % code, flush=True)
 
+    # vcl in trim mode at the corner, beside vcl at sae in a read
     bench.set_temperature(temp)
+    bench.set_code(code)
+    vcl_trim = bench.run()[2]
     residual, vcl_sae = bench.offset(code)
     before = bench.offset(MID_CODE)[0]
     return [("code", code), ("offset_mv", before * 1e3), ("residual_mv", abs(residual) * 1e3),
-            ("residual_signed_mv", residual * 1e3), ("vcl_sae", vcl_sae)]
+            ("residual_signed_mv", residual * 1e3), ("vcl_trim", vcl_trim), ("vcl_sae", vcl_sae)]
 
 
 def measure_steps(bench, temp):
