@@ -116,7 +116,7 @@ def header(title, cycles, supply=None, clock_stop=None, clock_gap=None):
     lines.append(".csparam vsupply={vdd}")
     lines.append("")
     lines.append("* looser tolerances than the block benches: the macro is 3,000 transistors")
-    lines.append(".option method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 trtol=20")
+    lines.append(".option method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5")
     lines.append(".include cells/array.sp")
     lines.append(".include cells/row16.sp")
     lines.append(".include cells/sram64x4.sp")
@@ -183,7 +183,7 @@ def march(all_words=False):
     lines = header(title, cycles)
     lines += checkerboard()
     lines += ["", ".save v(q0) v(q1) v(q2) v(q3)", "", ".control"]
-    lines += ["let tstop = %s" % stop, "tran 500p $&tstop uic", "let vdd = vsupply"]
+    lines += ["let tstop = %s" % stop, "tran 200p $&tstop uic", "let vdd = vsupply"]
     lines += [l for l in sample_times(cycles)]
     lines += read_checks(cycles, "errors")
     lines += ["echo \"bit_errors = $&errors\"", ".endc", ".end"]
@@ -251,7 +251,7 @@ def read_bench():
     lines += ["", ".save v(q0) v(q1) v(q2) v(q3) v(clk) v(xdut.sae) i(vvdd) i(vvdda)"]
     lines += [".save " + " ".join("v(xdut.bl%d) v(xdut.blb%d)" % (4 * b + 3, 4 * b + 3) for b in range(4))]
     lines += [".save " + " ".join("v(xdut.dl%d) v(xdut.dlb%d)" % (b, b) for b in range(4))]
-    lines += ["", ".control", "let tstop = %s" % stop, "tran 500p $&tstop uic", "let vdd = vsupply"]
+    lines += ["", ".control", "let tstop = %s" % stop, "tran 200p $&tstop uic", "let vdd = vsupply"]
     lines += sample_times(cycles)
     lines += read_checks(cycles, "errors")
     lines += edge_guesses(cycles)

@@ -1,0 +1,21 @@
+# Sense amplifier offset before trim
+
+## What failed
+
+The trim bench at tt (20 seeds, schematic, `signoff run signoff/renfold.toml`) found offsets
+before trim from -20.3 mV to +13.6 mV at the mid code, where the sense budget plans 2.5 mV one
+sigma. One seed started at -20.3 mV, beyond the trim range of about +/-10 mV at tt, and kept
+10.3 mV after trim. The others trimmed to 1.6 mV or less.
+
+## Cause
+
+The input pair (16u/0.5u, 8 um2 each) contributes about 2 mV sigma, as planned. The latch
+devices were sized for speed: NMOS 2u/0.26u (0.52 um2, about 7.6 mV sigma of Vt difference) and
+PMOS 1u/0.26u (0.26 um2, about 6 mV), and their mismatch reaches the input through the pair's
+gain during regeneration. The budget assumed latch devices under 1 mV referred to the input.
+
+## Fix to take
+
+Give the latch NMOS and PMOS four to eight times their area at the same W/L, and the reset
+devices matched geometry, then size the trim units again, because the larger latch nodes lower
+the step. The row stays on the pending list with its worst figure until that is done.
