@@ -108,7 +108,9 @@ calculation. Each was then checked against the macro as built.
        the bleed. In the slice benches ``vcl`` rose to 0.81 V in standby at sf and was at
        0.51 V by the end of the wake cycle, below its awake level of 0.62 V.
      - ``startup`` bench: 20 us of standby with the clock stopped, wake and read back, at
-       every corner.
+       every corner. Still open: the march at ss misses one bit in the first read after the
+       wake, where the pull-down leaves ``vcl`` about 90 mV below its awake level
+       (doc/notes/wake-read-ss.md).
    * - S2
      - A NAND SR latch on the sense nodes loads them according to the last q, so the offset
        moves by about two trim steps with the previous read.

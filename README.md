@@ -40,7 +40,30 @@ for each size beside the device.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout is drawn yet), simulated by `signoff run
+signoff/renfold.toml` in a clean clone of the commit "Macro benches back to the default truncation
+tolerance and a 200 ps step" (the CI run), except where the Run column names a single
+`signoff sim` run of the same benches. Worst is the worst corner of those listed.
+
+| Figure | Limit | Worst | Corner of the worst | Corners run | Status | Run |
+|---|---|---|---|---|---|---|
+| march bit errors, typical (function_typical) | 0 | 0 bits | tt | tt | met | CI run |
+| march bit errors (bit_errors) | 0 | 1 bit | ss | tt ss ff sf fs | missed, pending | CI run |
+| access time, clk pin to q (access_time) | at most 4.0 ns | 3.77 ns | ss | tt ss ff sf fs | met | CI run |
+| access time, stretch | at most 3.0 ns | 3.77 ns | ss | tt ss ff sf fs | missed (stretch) | CI run |
+| bitline split at sae (bitline_split) | at least 50 mV | 278 mV | ss | tt ss ff sf fs | met | CI run |
+| read energy (read_energy) | at most 2.5 pJ | 3.52 pJ | tt | tt | missed, pending | CI run |
+| residual offset after trim, 20 seeds (residual_offset) | at most 4 mV | RESIDUAL_WORST | RESIDUAL_CORNER | tt ss ff sf fs | missed, pending | CI run |
+| offset before trim, mid code, 20 seeds | reported | OFFSET_RANGE | | tt ss ff sf fs | reported | CI run |
+| input-referred noise, estimate (input_noise) | at most 0.8 mV rms | 0.307 mV rms | ss, 85 C | ss, 85 C | met | CI run |
+| noise estimate, stretch | at most 0.5 mV rms | 0.307 mV rms | ss, 85 C | ss, 85 C | met (stretch) | CI run |
+| array standby current (standby_current) | at most 200 nA | 294.6 nA | ff | ff | missed, pending | CI run |
+| start-up errors (startup) | 0 | STARTUP_WORST | | tt ss ff sf fs | STARTUP_STATUS | CI run |
+| model agreement, sequencer and flow rows | | not built | | | pending | |
+
+The trim step without mismatch is printed by the trimstep bench (1.52 mV at tt, 27 C, from
+`signoff sim signoff/renfold.toml trimstep --corner tt`); the architecture's target is at most
+2.5 mV at ff. The open items and their reasons are in `signoff/pending`.
 
 ## Ports
 
