@@ -58,7 +58,7 @@ tolerance and a 200 ps step" (the CI run), except where the Run column names a s
 | input-referred noise, estimate (input_noise) | at most 0.8 mV rms | 0.307 mV rms | ss, 85 C | ss, 85 C | met | CI run |
 | noise estimate, stretch | at most 0.5 mV rms | 0.307 mV rms | ss, 85 C | ss, 85 C | met (stretch) | CI run |
 | array standby current (standby_current) | at most 200 nA | 294.6 nA | ff | ff | missed, pending | CI run |
-| start-up errors (startup) | 0 | STARTUP_WORST | | tt ss ff sf fs | STARTUP_STATUS | CI run |
+| start-up errors (startup) | 0 | not measured | ss | tt ss ff sf fs | failed to run at ss, pending | `signoff sim signoff/renfold.toml startup --corner ss` |
 | model agreement, sequencer and flow rows | | not built | | | pending | |
 
 The trim step without mismatch is printed by the trimstep bench (1.52 mV at tt, 27 C, from
