@@ -8,7 +8,8 @@ No read had been checked by then, so the row has no figure at ss.
 
 ## Cause
 
-The supplies ramp from 0 V with no mismatch in the models, so every bitcell powers up with its
+The likely cause, not yet confirmed at a node: the supplies ramp from 0 V with no mismatch in
+the models, so every bitcell powers up with its
 two nodes equal and stays balanced while the source lines sit on `vcl`. When the registered slp
 falls and the source lines return to vdda, all 256 cells resolve from the same balanced point at
 once. The read bench failed the same way before its cells were given the checkerboard by `.ic`.
