@@ -103,7 +103,7 @@ and one command sets up and runs the tests:
     make setup test
 
 Other targets: `make bench BENCH=read CORNER=ss` runs one bench at one corner, `make signoff`
-runs the whole sign-off (about an hour on 8 cores), and `make pending` prints the open items.
+runs the whole sign-off (over 90 minutes on 8 cores), and `make pending` prints the open items.
 `.ci/run` installs what it uses, runs the tests and then `signoff run` on each configuration in
 `signoff/`, and prints the pending list and its own wall time.
 
