@@ -53,8 +53,8 @@ tolerance and a 200 ps step" (the CI run), except where the Run column names a s
 | access time, stretch | at most 3.0 ns | 3.77 ns | ss | tt ss ff sf fs | missed (stretch) | CI run |
 | bitline split at sae (bitline_split) | at least 50 mV | 278 mV | ss | tt ss ff sf fs | met | CI run |
 | read energy (read_energy) | at most 2.5 pJ | 3.52 pJ | tt | tt | missed, pending | CI run |
-| residual offset after trim, 20 seeds (residual_offset) | at most 4 mV | 12.0 mV | ff | tt ss ff (sf, fs not read) | missed, pending | CI run |
-| offset before trim, mid code, 20 seeds | reported | -29.5 to +28.3 mV | ff | tt ss ff (sf, fs not read) | reported | CI run |
+| residual offset after trim, 20 seeds (residual_offset) | at most 4 mV | 12.4 mV | fs | tt ss ff sf fs | missed, pending | CI run |
+| offset before trim, mid code, 20 seeds | reported | -29.5 to +28.3 mV | ff | tt ss ff sf fs | reported | CI run |
 | input-referred noise, estimate (input_noise) | at most 0.8 mV rms | 0.307 mV rms | ss, 85 C | ss, 85 C | met | CI run |
 | noise estimate, stretch | at most 0.5 mV rms | 0.307 mV rms | ss, 85 C | ss, 85 C | met (stretch) | CI run |
 | array standby current (standby_current) | at most 200 nA | 294.6 nA | ff | ff | missed, pending | CI run |

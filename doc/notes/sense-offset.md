@@ -5,8 +5,8 @@
 The trim bench (20 seeds a corner, schematic, `signoff run signoff/renfold.toml`) found offsets
 before trim at the mid code from -20.2 mV to +18.6 mV at tt and from -29.5 mV to +28.3 mV at ff,
 where the sense budget plans 2.5 mV one sigma. Seeds that start beyond the trim range (about
-+/-10 mV at tt) keep the excess: the worst residual was 10.2 mV at tt, 12.0 mV at ff and 7.2 mV
-at ss. The sf and fs samples had not been read when this was written.
++/-10 mV at tt) keep the excess: the worst residual was 12.4 mV at fs, 12.0 mV at ff, 10.2 mV
+at tt, 8.9 mV at sf and 7.2 mV at ss.
 
 ## Cause
 
