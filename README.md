@@ -61,9 +61,9 @@ tolerance and a 200 ps step" (the CI run), except where the Run column names a s
 | start-up errors (startup) | 0 | not measured | ss | tt ss ff sf fs | failed to run at ss, pending | `signoff sim signoff/renfold.toml startup --corner ss` |
 | model agreement, sequencer and flow rows | | not built | | | pending | |
 
-The trim step without mismatch is printed by the trimstep bench (1.52 mV at tt, 27 C, from
-`signoff sim signoff/renfold.toml trimstep --corner tt`); the architecture's target is at most
-2.5 mV at ff. The open items and their reasons are in `signoff/pending`.
+The trim step without mismatch is printed by the trimstep bench: 1.52 mV at tt, 27 C
+(`signoff sim signoff/renfold.toml trimstep --corner tt`), and 2.63 mV at ff, 85 C in the CI
+run, just above the sense budget's target of 2.5 mV (a stretch row, trim_step_ff). The open items and their reasons are in `signoff/pending`.
 
 ## Ports
 
