@@ -20,9 +20,11 @@ xdn vcl vcl vdda vdda sg13_lv_pmos w=0.15u l=0.13u
 * long channel: about 3 uA from vcl, lowest Vt for its length
 xbl vcl stbyb vss vss sg13_lv_nmos w=0.15u l=6u
 
-* wake pull-down
-* 0.15u/1u: tens of uA, pulls a crept-up vcl down inside one cycle
-xwk vcl wake vss vss sg13_lv_nmos w=0.15u l=1u
+* wake pull-down through an NMOS diode, so that it fades near one NMOS threshold
+* diode 0.3u/1u: the long channel's lower Vt stops it within 30 mV of the awake vcl at ss and sf
+xwkd vcl vcl wkm vss sg13_lv_nmos w=0.3u l=1u
+* switch 0.3u/0.5u: on during the wake cycle only, tens of uA while vcl is high
+xwk wkm wake vss vss sg13_lv_nmos w=0.3u l=0.5u
 
 * source-line switch to vdda while awake
 * 2u: carries the write and read current of 64 cells

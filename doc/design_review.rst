@@ -24,8 +24,8 @@ that now measures it.
      - Blocks residual_offset; risks bit_errors and bitline_split.
      - A long-channel NMOS bleed of a few uA on each clamp, on whenever the macro is awake.
        Pass devices are sized against VDD - vcl at that current. Benches run warm-up cycles.
-     - ``read`` bench (read after an opposite write, read after 1 us of men = 0), ``trim``
-       bench (``vcl_trim`` beside ``vcl_sae``).
+     - ``read`` bench (read after an opposite write, read after 1 us of men = 0 with the clock
+       stopped for 0.96 us of it), ``trim`` bench (``vcl_trim`` beside ``vcl_sae``).
    * - R2
      - A search on the sign of q stops below the crossing: at tt with a 3.75 mV step and
        +5.55 mV offset it ends 3.68 mV off where the next code leaves 0.08 mV.
@@ -104,12 +104,13 @@ calculation. Each was then checked against the macro as built.
        creep up about 0.2 V. A 3 uA bleed alone pulls only 30 fC in the wake cycle, so the
        first read sees bitlines about 0.1 V high and the long mux devices barely conduct.
      - Risks bit_errors after standby.
-     - A pull-down on ``vcl`` (W = 0.15 um, L = 1 um) is on during the wake cycle, on top of
-       the bleed. In the slice benches ``vcl`` rose to 0.81 V in standby at sf and was at
-       0.51 V by the end of the wake cycle, below its awake level of 0.62 V.
+     - A pull-down on ``vcl`` is on during the wake cycle, on top of the bleed: a 0.3u/0.5u
+       switch behind an NMOS diode (0.3u/1u), so that it fades near the awake level. In the
+       slice bench ``vcl`` rose to 0.81 V in 3 us of standby at sf and ended the wake cycle at
+       0.61 V, against 0.62 V awake; at ss 0.55 V against 0.52 V.
      - ``startup`` bench: 20 us of standby with the clock stopped, wake and read back, at
-       every corner. Still open: the march at ss misses one bit in the first read after the
-       wake, where the pull-down leaves ``vcl`` about 90 mV below its awake level
+       every corner; the ``march`` wakes from 0.2 us of standby. The first cut's pull-down, a
+       plain switch, left ``vcl`` 90 mV low and the march at ss missed one bit
        (doc/notes/wake-read-ss.md).
    * - S2
      - A NAND SR latch on the sense nodes loads them according to the last q, so the offset
@@ -117,8 +118,9 @@ calculation. Each was then checked against the macro as built.
      - Risks residual_offset.
      - dout puts identical inverters between so/sob and a NOR latch, so the sense nodes see
        the same load whatever q holds.
-     - ``trim`` bench runs with dout connected. A residual measured after a previous q of 0
-       and of 1 separately was not run.
+     - ``trim`` bench runs with dout connected and measures the residual in a read that
+       follows a firing driven to q = 1 and, separately, to q = 0; ``trim.residual_mv`` is the
+       worse (``residual_after_q1_mv``, ``residual_after_q0_mv``).
    * - S3
      - The residual was judged in trim mode, where precharge holds the inputs and ``vcl``
        sits 20 mV to 55 mV higher than at sae in a read, so the trim correction differs from
@@ -126,7 +128,8 @@ calculation. Each was then checked against the macro as built.
      - Risks residual_offset.
      - The code is searched in trim mode, but ``trim.residual_mv`` is measured with trm = 0:
        precharge released, the inputs floating on the bitline loads, and a known differential
-       set by a current pulse on the bitline before sae, after one read cycle.
+       set by a current pulse on the bitline before sae, after one read cycle whose firing is
+       driven to a known q.
      - ``trim`` bench (``vcl_sae``), ``trimstep`` bench (``vcl_trim_*`` beside
        ``vcl_sae_*``).
    * - S4

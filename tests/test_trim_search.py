@@ -2,7 +2,7 @@
 
 import pytest
 
-from tools import trim_search
+from tools import trim_bench, trim_search
 
 STEP = 2.0e-3
 
@@ -71,6 +71,31 @@ def test_bisect_crossing_both_orders():
 def test_bisect_bad_bracket_fails():
     with pytest.raises(ValueError):
         trim_search.bisect_crossing(lambda x: 1, -1.0, 1.0, 5)
+    with pytest.raises(ValueError):
+        trim_search.bisect_crossing(lambda x: 0, -1.0, 1.0, 5)
+
+
+def test_bisect_crossing_near_an_end_is_checked():
+    calls = []
+
+    def decide(x):
+        calls.append(x)
+        return 1 if x > -0.999 else 0
+
+    low, high = trim_search.bisect_crossing(decide, -1.0, 1.0, 5)
+    assert low == -1.0 and high == -1.0 + 2.0 / 32
+    assert calls[-1] == -1.0
+
+
+def test_bisect_crossing_inside_skips_the_ends():
+    calls = []
+
+    def decide(x):
+        calls.append(x)
+        return 1 if x > 0.1 else 0
+
+    trim_search.bisect_crossing(decide, -1.0, 1.0, 6)
+    assert len(calls) == 6 and -1.0 not in calls and 1.0 not in calls
 
 
 def test_worst_keeps_sign_in_both_orders():
@@ -78,3 +103,21 @@ def test_worst_keeps_sign_in_both_orders():
     assert trim_search.worst([-3.0, 1.5, 2.0]) == -3.0
     assert trim_search.worst([3.0, -1.5]) == 3.0
     assert trim_search.worst([-1.5, 3.0]) == 3.0
+
+
+def _level(points, time):
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if t0 <= time <= t1:
+            return v0 + (v1 - v0) * (time - t0) / (t1 - t0) if t1 > t0 else v1
+    return points[-1][1]
+
+
+def test_injection_pulses_sit_in_their_cycles():
+    points = trim_bench.injection_points(3e-6, -1e-6, 10e-9)
+    times = [t for t, _ in points]
+    assert times == sorted(times)
+    assert _level(points, 1.2e-9) == 3e-6 and _level(points, 11.2e-9) == -1e-6
+    assert _level(points, 0.5e-9) == 0.0 and _level(points, 5e-9) == 0.0 and _level(points, 12e-9) == 0.0
+    # swapped order gives swapped cycles
+    swapped = trim_bench.injection_points(-1e-6, 3e-6, 10e-9)
+    assert _level(swapped, 1.2e-9) == -1e-6 and _level(swapped, 11.2e-9) == 3e-6

@@ -13,6 +13,7 @@ DATA = [0x5, 0xA, 0xC, 0x3, 0x6, 0x9, 0xF, 0x0, 0x1, 0xE, 0x7, 0x8, 0xB, 0x4, 0x
 CELL_NODE = "xdut.xarray.xr{row}.x{column}.{node}"
 LEVEL = {0: "0", 1: "{vdd}"}
 STOPPED_CYCLES = 2000
+IDLE_CYCLES = 100
 PINS = ["men", "wen", "a5", "a4", "a3", "a2", "a1", "a0", "d3", "d2", "d1", "d0", "slp", "trm"]
 
 
@@ -137,6 +138,23 @@ def checkerboard():
     return lines
 
 
+def power_up_imbalance():
+    """A 10 mV start on one node of each cell, in a checkerboard, held only for the operating
+    point at zero supply: without mismatch the cells would ramp up exactly balanced, where a
+    real cell's mismatch picks a side."""
+    lines = ["", "* power-up state: 10 mV on one node of each cell at zero supply"]
+    entries = []
+    for row in range(16):
+        for column in range(16):
+            node = "q" if (row + column) % 2 else "qb"
+            entries.append("v(%s)=0.01" % CELL_NODE.format(row=row, column=column, node=node))
+            other = "qb" if node == "q" else "q"
+            entries.append("v(%s)=0" % CELL_NODE.format(row=row, column=column, node=other))
+    for start in range(0, len(entries), 8):
+        lines.append(".ic " + " ".join(entries[start:start + 8]))
+    return lines
+
+
 def read_checks(cycles, name):
     """Count wrong q bits just before the edge that follows each read."""
     lines = ["let %s = 0" % name, "let half = vdd/2"]
@@ -241,12 +259,16 @@ def read_bench():
     cycles = [nop() for _ in range(4)]
     cycles += [write(far, 0x5), write(near, 0xA), read(far, 0x5)]
     cycles += [write(far, 0xA), write(near, 0x5), read(far, 0xA)]
-    cycles += [nop() for _ in range(100)]
+    # 1 us of men = 0 before the reads after idle; the clock stops for all but its first and
+    # last two cycles, so that vcl and the bitlines settle on the bleed and leakage alone
+    idle = len(cycles)
+    cycles += [nop() for _ in range(IDLE_CYCLES)]
+    stopped = (idle + 2, idle + IDLE_CYCLES - 2)
     cycles += [read(near, 0x5), read(far, 0xA), nop()]
     stop = "%g+%d*tclk" % (START, len(cycles))
     energy_cycle = len(cycles) - 2
 
-    lines = header("Read of the 64x4 macro: access time, split and energy", cycles)
+    lines = header("Read of the 64x4 macro: access time, split and energy", cycles, clock_gap=stopped)
     lines += checkerboard()
     lines += ["", ".save v(q0) v(q1) v(q2) v(q3) v(clk) v(xdut.sae) i(vvdd) i(vvdda)"]
     lines += [".save " + " ".join("v(xdut.bl%d) v(xdut.blb%d)" % (4 * b + 3, 4 * b + 3) for b in range(4))]
@@ -317,6 +339,7 @@ def startup_bench():
     stop = "%g+%d*tclk" % (START, len(cycles))
     lines = header("Start-up of the 64x4 macro: supply ramp into standby, wake, write and read",
                    cycles, supply="{%g+5*tclk}" % START, clock_gap=stopped)
+    lines += power_up_imbalance()
     lines += ["", ".save v(q0) v(q1) v(q2) v(q3)", "", ".control", "let tstop = %s" % stop, "tran 5n $&tstop",
               "let vdd = vsupply"]
     lines += sample_times(cycles)

@@ -2,7 +2,10 @@
 
 Chooses each sample's code at 27 C in trim mode, then measures the offset in read conditions
 (precharge released, inputs floating on the bitline loads, a known differential set before sae)
-at the corner's temperature. One ngspice session a sample keeps one mismatch draw throughout.
+at the corner's temperature. Each measured firing follows one firing driven to a known q, and the
+residual is the worse of the offsets after a q of 1 and after a q of 0, since dout's latch and
+the bitlines carry the last read into the next. One ngspice session a sample keeps one mismatch
+draw throughout.
 """
 
 import os
@@ -20,12 +23,25 @@ JUNCTIONS_FF = 5.0
 ROWS = 16
 # ngspice's transient is noiseless, so one firing decides a trial
 VOTES = 1
+# about 8 mV of dl - dlb at sae a uA (41 mV at 5 uA, tt). Brackets of about 0.3 mV for the
+# residual, which has a limit, and of 1.3 mV for the offset before trim, which has none; a
+# search that closes on the end of a narrow bracket starts again on the whole range
 INJECT_RANGE = 5.0e-6
+RESIDUAL_RANGE = 1.25e-6
+HISTORY_RANGE = 0.3e-6
 ITERATIONS = 8
+RESIDUAL_ITERATIONS = 6
+HISTORY_ITERATIONS = 4
+BEFORE_ITERATIONS = 6
+# the first firing is driven hard to the q that the measured firing follows
+HISTORY_CURRENT = 5.0e-6
 MID_CODE = 8
 STEP_CODES = (4, 12)
 DECIDED_V = 0.3
 READ_END = 3.2e-9
+# print step and largest internal step of a run; the events set the steps in between
+PRINT_STEP = 50e-12
+MAX_STEP = 200e-12
 
 
 def deck_text(header, netlist, vdd, tclk):
@@ -69,10 +85,24 @@ def deck_text(header, netlist, vdd, tclk):
         lines.append("xwbl%d bl%d 0 cparasitic c=%gf" % (column, column, wire))
         lines.append("xwblb%d blb%d 0 cparasitic c=%gf" % (column, column, wire))
     lines.append("xload so sob q vdd 0 dout")
-    lines.append("iinjp bl0 0 pulse(0 0 0.8n 20p 20p 0.8n %g)" % tclk)
-    lines.append("iinjn blb0 0 pulse(0 0 0.8n 20p 20p 0.8n %g)" % tclk)
+    lines.append("iinjp bl0 0 %s" % injection_pwl(0.0, 0.0, tclk))
+    lines.append("iinjn blb0 0 %s" % injection_pwl(0.0, 0.0, tclk))
     lines.append(".end")
     return "\n".join(lines) + "\n"
+
+
+def injection_points(first, second, tclk):
+    """Current pulses of 0.8 ns before sae in the first and the second cycle."""
+    points = [(0.0, 0.0)]
+    for cycle, current in enumerate((first, second)):
+        start = cycle * tclk + 0.8e-9
+        points += [(start, 0.0), (start + 20e-12, current), (start + 820e-12, current),
+                   (start + 840e-12, 0.0)]
+    return points
+
+
+def injection_pwl(first, second, tclk):
+    return "pwl(%s)" % " ".join("%g %g" % point for point in injection_points(first, second, tclk))
 
 
 class SliceBench:
@@ -101,17 +131,21 @@ class SliceBench:
             self.session.command("alter @vcs[pulse] = [ 0 %g 0.5n 50p 50p 2.45n %g ]" % (vdd, tclk))
             self.session.command("alter vtrim dc=0")
 
-    def set_injection(self, current):
-        """Pull current from bl0 (negative: from blb0) before sae, so dl - dlb follows its sign flipped."""
-        tclk = self.tclk
-        high, low = (current, 0.0) if current > 0 else (0.0, -current)
-        self.session.command("alter @iinjp[pulse] = [ 0 %g 0.8n 20p 20p 0.8n %g ]" % (high, tclk))
-        self.session.command("alter @iinjn[pulse] = [ 0 %g 0.8n 20p 20p 0.8n %g ]" % (low, tclk))
+    def set_injection(self, current, history=None):
+        """Pull current from bl0 (negative: from blb0) before sae, so dl - dlb follows its sign
+        flipped; history 0 or 1 drives the first firing to that q, None repeats the current."""
+        if history is None:
+            first = current
+        else:
+            first = HISTORY_CURRENT if history == 0 else -HISTORY_CURRENT
+        for name, sign in (("iinjp", 1.0), ("iinjn", -1.0)):
+            points = injection_points(max(sign * first, 0.0), max(sign * current, 0.0), self.tclk)
+            self.session.command("alter @%s[pwl] = [ %s ]" % (name, " ".join("%g %g" % p for p in points)))
 
     def run(self):
         """Fire CYCLES times and return q of the last firing, dl - dlb at its sae and vcl there."""
         stop = (CYCLES - 1) * self.tclk + READ_END
-        self.session.command("tran 50p %g" % stop)
+        self.session.command("tran %g %g 0 %g" % (PRINT_STEP, stop, MAX_STEP))
         half = self.vdd / 2
         self.session.command("meas tran tsae when v(sae)=%g rise=%d" % (half, CYCLES))
         tsae = self.session.value("tsae")
@@ -131,25 +165,34 @@ class SliceBench:
         q, _, _ = self.run()
         return q
 
-    def offset(self, code):
-        """Input offset at one code in read conditions: dl - dlb at sae where the decision turns."""
+    def offset(self, code, history, centre=0.0, span=INJECT_RANGE, iterations=ITERATIONS):
+        """Input offset at one code in read conditions, after a firing to q = history: dl - dlb
+        at sae where the decision turns. The search runs on centre +- span and starts again on
+        the whole range if the crossing lies outside."""
         self.set_mode(trim=False)
         self.set_code(code)
         records = {}
 
         def decide(current):
-            self.set_injection(current)
+            self.set_injection(current, history)
             q, differential, vcl = self.run()
             records[current] = (differential, vcl)
             # pulling bl0 makes dl lower, so q turns from 1 to 0 as the current rises
             return 1 - q
 
-        low, high = trim_search.bisect_crossing(decide, -INJECT_RANGE, INJECT_RANGE, ITERATIONS)
+        try:
+            low, high = trim_search.bisect_crossing(decide, centre - span, centre + span, iterations)
+        except ValueError:
+            if span >= INJECT_RANGE:
+                raise
+            print("crossing outside +-%.2f uA of %.2f uA, searching the whole range"
+                  % (span * 1e6, centre * 1e6), flush=True)
+            low, high = trim_search.bisect_crossing(decide, -INJECT_RANGE, INJECT_RANGE, ITERATIONS)
         differential = 0.5 * (records[low][0] + records[high][0])
         vcl = records[high][1]
         self.set_injection(0.0)
         # a comparator decides 1 above its offset, so the offset is the turning differential
-        return differential, vcl
+        return differential, vcl, 0.5 * (low + high)
 
 
 def main(argv):
@@ -191,10 +234,13 @@ def trim_sample(bench, temp):
     bench.set_temperature(temp)
     bench.set_code(code)
     vcl_trim = bench.run()[2]
-    residual, vcl_sae = bench.offset(code)
-    before = bench.offset(MID_CODE)[0]
+    after_one, vcl_sae, crossing = bench.offset(code, 1, span=RESIDUAL_RANGE, iterations=RESIDUAL_ITERATIONS)
+    after_zero = bench.offset(code, 0, centre=crossing, span=HISTORY_RANGE, iterations=HISTORY_ITERATIONS)[0]
+    residual = trim_search.worst([after_one, after_zero])
+    before = bench.offset(MID_CODE, 1, iterations=BEFORE_ITERATIONS)[0]
     return [("code", code), ("offset_mv", before * 1e3), ("residual_mv", abs(residual) * 1e3),
-            ("residual_signed_mv", residual * 1e3), ("vcl_trim", vcl_trim), ("vcl_sae", vcl_sae)]
+            ("residual_signed_mv", residual * 1e3), ("residual_after_q1_mv", after_one * 1e3),
+            ("residual_after_q0_mv", after_zero * 1e3), ("vcl_trim", vcl_trim), ("vcl_sae", vcl_sae)]
 
 
 def measure_steps(bench, temp):
@@ -209,8 +255,8 @@ def measure_steps(bench, temp):
         bench.set_injection(0.0)
         bench.set_code(MID_CODE)
         figures.append(("vcl_trim_%s" % label, bench.run()[2]))
-        low, vcl_sae = bench.offset(STEP_CODES[0])
-        high = bench.offset(STEP_CODES[1])[0]
+        low, vcl_sae, _ = bench.offset(STEP_CODES[0], 1)
+        high = bench.offset(STEP_CODES[1], 1)[0]
         figures.append(("vcl_sae_%s" % label, vcl_sae))
         figures.append(("step_%s_mv" % label, (high - low) / (STEP_CODES[1] - STEP_CODES[0]) * 1e3))
     return figures

@@ -57,16 +57,21 @@ def nearest_code(offset, step, bits=BITS):
 def bisect_crossing(decide, low, high, iterations):
     """Narrow [low, high] around the input where decide() changes from 0 to 1.
 
-    decide(low) must be 0 and decide(high) must be 1; returns the last bracket.
+    decide(low) must be 0 and decide(high) must be 1. An end is simulated only when the search
+    closes on it, since every other bracket already holds a 0 below and a 1 above; returns the
+    last bracket.
     """
-    if decide(low) != 0 or decide(high) != 1:
-        raise ValueError("the bracket does not hold the crossing")
+    start_low, start_high = low, high
     for _ in range(iterations):
         middle = 0.5 * (low + high)
         if decide(middle):
             high = middle
         else:
             low = middle
+    if low == start_low and decide(low) != 0:
+        raise ValueError("the bracket does not hold the crossing: 1 at its low end")
+    if high == start_high and decide(high) != 1:
+        raise ValueError("the bracket does not hold the crossing: 0 at its high end")
     return low, high
 
 

@@ -112,8 +112,8 @@ runs the whole sign-off (over 90 minutes on 8 cores), and `make pending` prints 
 | Bench | What it simulates | Figures |
 |---|---|---|
 | march | whole macro from a checkerboard: 16 words (one per row, all four mux columns) written and read, 0.2 us of clamped standby, read again, inverse written and read | bit_errors |
-| read | whole macro after warm-up: a read right after a write of the opposite value in the same column, both data values, and reads after 1 us of men = 0 | access_ns, split_mv (bitlines at sae), split_dl_mv, energy_pj |
-| trim | slice with one column of cells per sample: 4-bit search at 27 C in trim mode, then the offset in reads (precharge released, a known differential set on the bitline before sae) at the corner's temperature | residual_mv, offset_mv (mid code), code |
+| read | whole macro after warm-up: a read right after a write of the opposite value in the same column, both data values, and reads after 1 us of men = 0 with the clock stopped for all but its first and last two cycles | access_ns, split_mv (bitlines at sae), split_dl_mv, energy_pj |
+| trim | slice with one column of cells per sample: 4-bit search at 27 C in trim mode, then the offset in reads (precharge released, a known differential set on the bitline before sae) at the corner's temperature, each read following a firing driven to q = 1 and to q = 0; the residual is the worse of the two | residual_mv, residual_after_q1_mv, residual_after_q0_mv, offset_mv (mid code, after q = 1), code |
 | trimstep | slice without mismatch: offsets at codes 4 and 12 at 27 C and at the corner, `vcl` in trim mode and at sae in a read | step_27c_mv, step_corner_mv, vcl_trim_*, vcl_sae_* |
 | noise | slice amplifier in its integration phase, .noise integrated to one over twice the sensing phase's length (an estimate) | input_mv, sense_ns |
 | standby | whole macro from a start in standby, clock stopped, 20 us; means of the vdda current over 18-19 us and 19-20 us | array_na, window_change_pct, periphery_na |

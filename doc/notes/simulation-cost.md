@@ -1,18 +1,51 @@
 # Simulation cost of the macro benches
 
 The whole macro is about 3,100 transistors: 1,536 in the array, 726 in ctrl (17 kit flip-flops
-of 32 each), 4 x 129 in the slices, 160 in rowdec and the rest in coldec, wdrv and dout. Every
-Newton iteration loads all of them, about 34 ms on this machine, so the cost of a bench is its
-iteration count.
+of 32 each), 4 x 129 in the slices, 160 in rowdec and the rest in coldec, wdrv and dout. With
+the PSP model's internal nodes the matrix has 10,903 equations. Loading the devices takes 87% of
+the time of a transient, so the cost of a bench is its Newton iteration count, about 29 ms an
+iteration on one core of this machine with nothing else running.
+
+## What failed
+
+The first `.ci/run` that ran every bench at every corner did not finish in the 120 minutes that
+CI allows. Its logs gave these wall times on 8 cores with every core busy: march 46 to 53
+minutes a corner, read 20 to 25 minutes a corner, trim 2 to 4 minutes a sample (100 samples),
+and the start-up bench at five corners was still running when the run was stopped.
+
+## Measurements
+
+The profile runs are `signoff sim` of the march deck cut short, with `rusage` at the end and
+`stop when` at each clock edge, at tt, one core each, schematic.
 
 | Run | Settings | Result |
 |---|---|---|
-| smoke, 10 ns, tt, `ngspice -b` by hand | `reltol=1e-4`, 200 ps step, from `uic` | 58.7 s, 1,471 iterations |
-| march, tt, `signoff sim signoff/renfold.toml march --corner tt` | `reltol=1e-3`, `trtol=20`, 100 ps step | 0 bit errors, about 38 min wall with eight other simulations sharing the 8 cores |
-| march, fs and sf, first CI run | `reltol=1e-3`, 200 ps step | 0 bit errors each, about 58 min wall with about ten simulations on 8 cores |
+| march, first 14 cycles | gear, `reltol=1e-3`, 200 ps largest step | 11,491 iterations, 2,137 accepted and 560 rejected time points, 337 s |
+| same, a cycle at a time | as above | first cycle from `uic` 696 iterations, cycles with men = 0 300 to 380, a write cycle about 985 |
+| same | largest step 1 ns | 11,108 iterations: the events set the steps, not the limit |
+| same | trapezoidal, largest step 1 ns | 9,064 iterations (21% fewer) |
+| same | gear, 1 ns, `trtol=20`; or `reltol=2e-3`, `vntol=1e-4`; or `chgtol=1e-13` | each stopped with "Timestep too small" at the clock buffer's internal node |
+| first 6 cycles | `itl4=30` against the default | the same 3,632 iterations |
+| trim bench, one 13.2 ns run of the slice | `reltol=1e-4`, 50 ps step | 1,518 iterations, 4.7 s |
+| same | largest step 200 ps | 1,203 iterations, 3.1 s, dl - dlb at sae the same to 0.1 uV |
+| one trim sample, tt seed 3 | `reltol=1e-3` against `1e-4` | residual 0.10 mV against 0.69 mV: too coarse for a 4 mV limit, kept at `1e-4` |
+| read bench, tt | 1 us of men = 0 with the clock stopped for 0.96 us of it, 200 ps step | 13.5 minutes alone; access 2.276 ns, split 387 mV, energy 3.51 pJ against 2.268 ns, 381 mV and 3.52 pJ with the clock running through the idle microsecond |
 
-The march is one job a corner and cannot be split, so it sets the length of a sign-off run: a
-whole `signoff run` takes more than an hour on 8 cores, against the 30 minutes aimed at. The
-largest savings left are in ctrl, whose flip-flops could be hand-drawn at about half the
-transistors, and in the trim bench, whose 100 samples each take about 20 simulations of the
-slice.
+## Fixes
+
+- The read bench stops the clock for all but the first and last two of its hundred idle cycles
+  (through a kit AND gate, as in the start-up bench). Precharge and the bleed hold the bitlines
+  and `vcl` the same way whether or not the clock runs while men = 0, and the figures moved by
+  under 2%.
+- The trim bench runs each transient with a 200 ps largest step, checks the ends of a bisection
+  bracket only when the search closes on one, and narrows its brackets around the expected
+  crossing (the residual on +-1.25 uA, about +-10 mV, starting again on the whole range when the
+  crossing lies outside). Each sample takes 21 runs where the first cut took 25 longer ones.
+- The macro benches keep gear integration, `reltol=1e-3` and a 200 ps largest step, the one
+  setting that has run the march at all five corners. The trapezoidal rule saves a fifth and is
+  not yet tried at the other corners.
+
+The march is one job a corner, 38 to 53 minutes in the runs so far with the other cores busy,
+and it sets the floor of a sign-off run: about an hour on 8 cores, against the 30 minutes aimed
+at. What is left to gain is in the device count (ctrl's flip-flops at half their transistors)
+and in the write cycle, which costs three times a cycle with men = 0.

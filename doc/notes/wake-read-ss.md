@@ -9,13 +9,35 @@ the march at tt, sf and fs had no error.
 
 ## Cause
 
-Not yet traced to a node. The slice benches show the suspected mechanism: in standby `vcl` rises
-to 0.68 V at ss, and the wake pull-down (W = 0.15 um, L = 1 um, on for the whole wake cycle)
-takes it to 0.43 V by the end of that cycle, below its awake level of 0.52 V. The first read then
-senses with the bitlines and the sense pair's gates about 90 mV lower than in every other read.
+The wake pull-down on `vcl` (W = 0.15 um, L = 1 um, on for the whole wake cycle) was a plain
+switch to ground, so it kept pulling once `vcl` had come back down and left it below its awake
+level. The slice bench `benches/blocks/slice_vcl.sp` (3 us of standby, then the wake cycle,
+`signoff sim` at ss and sf, schematic) shows it:
 
-## Fix to take
+| Corner | vcl awake | vcl in standby | vcl at the end of the wake cycle |
+|---|---|---|---|
+| ss | 0.520 V | 0.676 V | 0.427 V |
+| sf | 0.623 V | 0.807 V | 0.512 V |
 
-Size the wake pull-down so that it ends the wake cycle at the awake level at ss and still
-removes the creep at sf, or let it act only for the first part of the wake cycle; then run the
-march and the startup bench at ss again. The row stays pending until then.
+The first read at ss then sensed with the bitlines and the sense pair's gates about 90 mV under
+the level of every other read, close to the pair's threshold at 0 C. The node was not probed in
+the failing march itself.
+
+## Fix
+
+The pull-down now runs through an NMOS diode (0.3u/1u, behind a 0.3u/0.5u switch), so its
+current fades as `vcl` nears one NMOS threshold. Same bench, same corners, and the three others:
+
+| Corner | vcl awake | end of the wake cycle, plain switch | through the 0.3u/0.13u diode | through the 0.3u/1u diode |
+|---|---|---|---|---|
+| ss | 0.520 V | 0.427 V | 0.577 V | 0.549 V |
+| sf | 0.623 V | 0.512 V | 0.629 V | 0.611 V |
+| tt | 0.710 V | not run | 0.661 V | 0.664 V |
+| fs | 0.615 V | not run | 0.575 V | 0.581 V |
+| ff | 0.935 V | not run | 0.782 V | 0.822 V |
+
+The long diode, whose lower threshold lets it pull further at ss while it stops sooner at the
+hot corners, ends the wake cycle within 30 mV of the awake level at ss and sf, where the first
+read has the least headroom. At ff it still ends 113 mV low, where the sense pair has 0.8 V of
+gate drive. Whether the march at ss now reads back without error is shown by the next sign-off
+run.
