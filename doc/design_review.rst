@@ -108,7 +108,7 @@ calculation. Each was then checked against the macro as built.
        switch behind an NMOS diode (0.3u/1u), so that it fades near the awake level. In the
        slice bench ``vcl`` rose to 0.81 V in 3 us of standby at sf and ended the wake cycle at
        0.61 V, against 0.62 V awake; at ss 0.55 V against 0.52 V.
-     - ``startup`` bench: 20 us of standby with the clock stopped, wake and read back, at
+     - ``startup`` bench: 2 us of standby with the clock stopped, wake and read back, at
        every corner; the ``march`` wakes from 0.2 us of standby. The first cut's pull-down, a
        plain switch, left ``vcl`` 90 mV low and the march at ss missed one bit
        (doc/notes/wake-read-ss.md).

@@ -12,7 +12,8 @@ EDGE = 50e-12
 DATA = [0x5, 0xA, 0xC, 0x3, 0x6, 0x9, 0xF, 0x0, 0x1, 0xE, 0x7, 0x8, 0xB, 0x4, 0xD, 0x2]
 CELL_NODE = "xdut.xarray.xr{row}.x{column}.{node}"
 LEVEL = {0: "0", 1: "{vdd}"}
-STOPPED_CYCLES = 2000
+# 2 us of standby with the clock stopped: the macro's standby costs minutes a microsecond
+STOPPED_CYCLES = 200
 IDLE_CYCLES = 100
 PINS = ["men", "wen", "a5", "a4", "a3", "a2", "a1", "a0", "d3", "d2", "d1", "d0", "slp", "trm"]
 
@@ -319,7 +320,7 @@ def standby_bench():
 
 
 def startup_bench():
-    """Power-up into standby, wake, write, read, slp raised inside a read, 20 us of standby with
+    """Power-up into standby, wake, write, read, slp raised inside a read, 2 us of standby with
     the clock stopped so that vcl settles, wake and read back."""
     words = [(word(0, 0), 0x9), (word(5, 1), 0x6), (word(10, 2), 0xC), (word(15, 3), 0x3)]
     cycles = [nop(slp=1) for _ in range(12)]

@@ -39,9 +39,10 @@ MID_CODE = 8
 STEP_CODES = (4, 12)
 DECIDED_V = 0.3
 READ_END = 3.2e-9
-# print step and largest internal step of a run; the events set the steps in between
+# print step and largest internal step of a run: a 200 ps largest step stopped two of 100
+# samples with "Timestep too small" at a kit buffer's internal node
 PRINT_STEP = 50e-12
-MAX_STEP = 200e-12
+MAX_STEP = 50e-12
 
 
 def deck_text(header, netlist, vdd, tclk):
