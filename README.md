@@ -40,30 +40,36 @@ for each size beside the device.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), simulated by `signoff run
-signoff/renfold.toml` in a clean clone of the commit "Macro benches back to the default truncation
-tolerance and a 200 ps step" (the CI run), except where the Run column names a single
-`signoff sim` run of the same benches. Worst is the worst corner of those listed.
+Every figure below is from the schematic (no layout is drawn yet), simulated by `.ci/run` in a
+clean clone of the commit "Trim residual after a forced q of 1 and of 0, faster trim and read
+benches, diode-limited wake pull-down, defined power-up state in the start-up bench" (the CI
+run). That run was stopped at about 117 minutes while its start-up bench, then holding 20 us of
+standby, was still running at every corner, so it has no start-up figure and no verdict.
+Worst is the worst corner of those listed.
 
 | Figure | Limit | Worst | Corner of the worst | Corners run | Status | Run |
 |---|---|---|---|---|---|---|
 | march bit errors, typical (function_typical) | 0 | 0 bits | tt | tt | met | CI run |
-| march bit errors (bit_errors) | 0 | 1 bit | ss | tt ss ff sf fs | missed, pending | CI run |
+| march bit errors (bit_errors) | 0 | 0 bits | all | tt ss ff sf fs | met on the schematic; the row asks for the extracted slice | CI run |
 | access time, clk pin to q (access_time) | at most 4.0 ns | 3.77 ns | ss | tt ss ff sf fs | met | CI run |
 | access time, stretch | at most 3.0 ns | 3.77 ns | ss | tt ss ff sf fs | missed (stretch) | CI run |
-| bitline split at sae (bitline_split) | at least 50 mV | 278 mV | ss | tt ss ff sf fs | met | CI run |
+| bitline split at sae (bitline_split) | at least 50 mV | 280 mV | ss | tt ss ff sf fs | met | CI run |
 | read energy (read_energy) | at most 2.5 pJ | 3.52 pJ | tt | tt | missed, pending | CI run |
-| residual offset after trim, 20 seeds (residual_offset) | at most 4 mV | 12.4 mV | fs | tt ss ff sf fs | missed, pending | CI run |
-| offset before trim, mid code, 20 seeds | reported | -29.5 to +28.3 mV | ff | tt ss ff sf fs | reported | CI run |
+| residual offset after trim, 20 seeds, worse of the two histories (residual_offset) | at most 4 mV | 10.8 mV | fs | tt ss ff sf fs | missed, pending | CI run (98 of 100 samples ran; 2 stopped with "Timestep too small" at a 200 ps step, since set back to 50 ps) |
+| offset before trim, mid code, 20 seeds | reported | -13.7 to +30.1 mV | ff | tt ss ff sf fs | reported | CI run |
 | input-referred noise, estimate (input_noise) | at most 0.8 mV rms | 0.307 mV rms | ss, 85 C | ss, 85 C | met | CI run |
 | noise estimate, stretch | at most 0.5 mV rms | 0.307 mV rms | ss, 85 C | ss, 85 C | met (stretch) | CI run |
-| array standby current (standby_current) | at most 200 nA | 294.6 nA | ff | ff | missed, pending | CI run |
-| start-up errors (startup) | 0 | not measured | ss | tt ss ff sf fs | failed to run at ss, pending | `signoff sim signoff/renfold.toml startup --corner ss` |
+| array standby current (standby_current) | at most 200 nA | 291.1 nA | ff | ff | missed, pending | CI run |
+| start-up errors (startup) | 0 | not measured | | tt ss ff sf fs | pending | |
 | model agreement, sequencer and flow rows | | not built | | | pending | |
 
-The trim step without mismatch is printed by the trimstep bench: 1.52 mV at tt, 27 C
-(`signoff sim signoff/renfold.toml trimstep --corner tt`), and 2.63 mV at ff, 85 C in the CI
-run, just above the sense budget's target of 2.5 mV (a stretch row, trim_step_ff). The open items and their reasons are in `signoff/pending`.
+Read figures a corner in the CI run: access 2.29 ns (tt), 3.77 ns (ss), 1.68 ns (ff), 2.93 ns
+(sf), 2.90 ns (fs); read energy 3.52 pJ at tt (2.58 to 4.91 pJ at the other corners, which have
+no limit). The residual offset is measured in a read that follows a firing driven to q = 1 and,
+separately, to q = 0; the two differ by up to 1.7 mV at ff and 0.2 mV at ss. The trim step
+without mismatch, printed by the trimstep bench, is 2.14 mV at ff and 27 C and 2.46 mV at ff and
+85 C in the CI run (target 2.5 mV, a stretch row, trim_step_ff). The open items and their
+reasons are in `signoff/pending`.
 
 ## Ports
 
@@ -103,7 +109,7 @@ and one command sets up and runs the tests:
     make setup test
 
 Other targets: `make bench BENCH=read CORNER=ss` runs one bench at one corner, `make signoff`
-runs the whole sign-off (over 90 minutes on 8 cores), and `make pending` prints the open items.
+runs the whole sign-off (well over an hour on 8 cores), and `make pending` prints the open items.
 `.ci/run` installs what it uses, runs the tests and then `signoff run` on each configuration in
 `signoff/`, and prints the pending list and its own wall time.
 

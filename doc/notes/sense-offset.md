@@ -8,6 +8,13 @@ where the sense budget plans 2.5 mV one sigma. Seeds that start beyond the trim 
 +/-10 mV at tt) keep the excess: the worst residual was 12.4 mV at fs, 12.0 mV at ff, 10.2 mV
 at tt, 8.9 mV at sf and 7.2 mV at ss.
 
+In the later `.ci/run` of the commit "Trim residual after a forced q of 1 and of 0, faster trim
+and read benches, diode-limited wake pull-down, defined power-up state in the start-up bench",
+which measures each residual after a firing to q = 1 and to q = 0 and keeps the worse, the
+worst residual was 10.8 mV at fs (ff 10.0, tt 9.6, sf 9.4, ss 8.1 mV; 98 of 100 samples ran) and
+the offsets before trim at ff ran from -13.7 to +30.1 mV. The same seeds are drawn in every run,
+so the change from the first figures comes from the measurement, not from new draws.
+
 ## Cause
 
 The input pair (16u/0.5u, 8 um2 each) contributes about 2 mV sigma, as planned. The latch

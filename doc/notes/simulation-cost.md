@@ -31,16 +31,29 @@ The profile runs are `signoff sim` of the march deck cut short, with `rusage` at
 | one trim sample, tt seed 3 | `reltol=1e-3` against `1e-4` | residual 0.10 mV against 0.69 mV: too coarse for a 4 mV limit, kept at `1e-4` |
 | read bench, tt | 1 us of men = 0 with the clock stopped for 0.96 us of it, 200 ps step | 13.5 minutes alone; access 2.276 ns, split 387 mV, energy 3.51 pJ against 2.268 ns, 381 mV and 3.52 pJ with the clock running through the idle microsecond |
 
+## Run of the fixes
+
+The `.ci/run` of the commit "Trim residual after a forced q of 1 and of 0, faster trim and read
+benches, diode-limited wake pull-down, defined power-up state in the start-up bench", in a clean
+clone with the 8 cores to itself: march 43 to 49 minutes a corner, read 15 to 17 minutes a
+corner, trim samples 1.2 to 2.1 minutes each. signoff starts the benches in the order of the
+rows that name them, so the start-up bench came last; with 20 us of standby it ran 63 minutes
+at each corner without finishing, and the run was stopped at about 117 minutes
+(doc/notes/startup-power-up.md).
+
 ## Fixes
 
 - The read bench stops the clock for all but the first and last two of its hundred idle cycles
   (through a kit AND gate, as in the start-up bench). Precharge and the bleed hold the bitlines
   and `vcl` the same way whether or not the clock runs while men = 0, and the figures moved by
   under 2%.
-- The trim bench runs each transient with a 200 ps largest step, checks the ends of a bisection
-  bracket only when the search closes on one, and narrows its brackets around the expected
-  crossing (the residual on +-1.25 uA, about +-10 mV, starting again on the whole range when the
-  crossing lies outside). Each sample takes 21 runs where the first cut took 25 longer ones.
+- The trim bench checks the ends of a bisection bracket only when the search closes on one, and
+  narrows its brackets around the expected crossing (the residual on +-1.25 uA, about +-10 mV,
+  starting again on the whole range when the crossing lies outside): 21 runs a sample where the
+  first cut took 25, with the history of each read now set. A 200 ps largest step saved a fifth
+  more, but in that `.ci/run` two of the 100 samples (tt seed 12, fs seed 14) stopped with
+  "Timestep too small" at the internal node of the kit buffer that drives pc, so the runs are
+  back at a 50 ps step.
 - The macro benches keep gear integration, `reltol=1e-3` and a 200 ps largest step, the one
   setting that has run the march at all five corners. The trapezoidal rule saves a fifth and is
   not yet tried at the other corners.
