@@ -111,7 +111,8 @@ calculation. Each was then checked against the macro as built.
      - ``startup`` bench: 2 us of standby with the clock stopped, wake and read back, at
        every corner; the ``march`` wakes from 0.2 us of standby. The first cut's pull-down, a
        plain switch, left ``vcl`` 90 mV low and the march at ss missed one bit
-       (doc/notes/wake-read-ss.md).
+       (doc/notes/wake-read-ss.md). A standby long enough for ``vcl`` to settle is not
+       simulated yet (pending key long-standby).
    * - S2
      - A NAND SR latch on the sense nodes loads them according to the last q, so the offset
        moves by about two trim steps with the previous read.

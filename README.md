@@ -44,7 +44,8 @@ Every figure below is from the schematic (no layout is drawn yet), simulated by 
 clean clone of the commit "Trim residual after a forced q of 1 and of 0, faster trim and read
 benches, diode-limited wake pull-down, defined power-up state in the start-up bench" (the CI
 run). That run was stopped at about 117 minutes while its start-up bench, then holding 20 us of
-standby, was still running at every corner, so it has no start-up figure and no verdict.
+standby, was still running at every corner, so it has no start-up figure and no verdict; the
+start-up row comes from single `signoff sim` runs of the 2 us bench, as its Run column says.
 Worst is the worst corner of those listed.
 
 | Figure | Limit | Worst | Corner of the worst | Corners run | Status | Run |
@@ -60,7 +61,7 @@ Worst is the worst corner of those listed.
 | input-referred noise, estimate (input_noise) | at most 0.8 mV rms | 0.307 mV rms | ss, 85 C | ss, 85 C | met | CI run |
 | noise estimate, stretch | at most 0.5 mV rms | 0.307 mV rms | ss, 85 C | ss, 85 C | met (stretch) | CI run |
 | array standby current (standby_current) | at most 200 nA | 291.1 nA | ff | ff | missed, pending | CI run |
-| start-up errors (startup) | 0 | not measured | | tt ss ff sf fs | pending | |
+| start-up errors (startup), 2 us of standby | 0 | 0 bits | all | tt ss ff sf fs | met | `signoff sim signoff/renfold.toml startup --corner tt,ff,sf,fs` and `--corner ss`, at the commit "Start-up bench holds 2 us of standby, trim runs back at a 50 ps step, pending rows from the sign-off run of the wake fix" |
 | model agreement, sequencer and flow rows | | not built | | | pending | |
 
 Read figures a corner in the CI run: access 2.29 ns (tt), 3.77 ns (ss), 1.68 ns (ff), 2.93 ns

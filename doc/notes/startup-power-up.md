@@ -33,4 +33,10 @@ did not reach 5 us of the clock-stopped standby after 15 minutes. The bench now 
 standby with the clock stopped. How far `vcl` is from its settled standby level after 2 us was
 not measured: the slice bench (`benches/blocks/slice_vcl.sp`) holds 3 us and reads 0.81 V at sf,
 and a 30 us slice run to find the settling time was stopped unfinished. Long standby is still
-open for that reason.
+open for that reason (pending key long-standby).
+
+## Result
+
+With the defined power-up state and 2 us of standby, `signoff sim signoff/renfold.toml startup`
+at ss (25.7 minutes with eight other simulations running) and at tt, ff, sf and fs (19.6
+minutes, four at once) read every word back: 0 errors at each corner, schematic.

@@ -39,5 +39,6 @@ current fades as `vcl` nears one NMOS threshold. Same bench, same corners, and t
 The long diode, whose lower threshold lets it pull further at ss while it stops sooner at the
 hot corners, ends the wake cycle within 30 mV of the awake level at ss and sf, where the first
 read has the least headroom. At ff it still ends 113 mV low, where the sense pair has 0.8 V of
-gate drive. Whether the march at ss now reads back without error is shown by the next sign-off
-run.
+gate drive. In the `.ci/run` of the commit "Trim residual after a forced q of 1 and of 0, faster
+trim and read benches, diode-limited wake pull-down, defined power-up state in the start-up
+bench" the march read back with 0 bit errors at ss and at the four other corners (schematic).
