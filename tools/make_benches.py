@@ -125,35 +125,32 @@ def header(title, cycles, supply=None, clock_stop=None, clock_gap=None):
     return lines
 
 
-def checkerboard():
-    lines = ["", "* checkerboard start"]
+def cell_ics(comment, levels):
+    """.ic lines for every cell of the array, four cells a line; levels(value) gives the q and
+    qb levels of a cell whose checkerboard value is (row + column) % 2."""
+    lines = ["", comment]
     entries = []
     for row in range(16):
         for column in range(16):
-            value = (row + column) % 2
+            q_level, qb_level = levels((row + column) % 2)
             q = CELL_NODE.format(row=row, column=column, node="q")
             qb = CELL_NODE.format(row=row, column=column, node="qb")
-            entries.append("v(%s)={%d*vdd} v(%s)={%d*vdd}" % (q, value, qb, 1 - value))
+            entries.append("v(%s)=%s v(%s)=%s" % (q, q_level, qb, qb_level))
     for start in range(0, len(entries), 4):
         lines.append(".ic " + " ".join(entries[start:start + 4]))
     return lines
+
+
+def checkerboard():
+    return cell_ics("* checkerboard start", lambda value: ("{%d*vdd}" % value, "{%d*vdd}" % (1 - value)))
 
 
 def power_up_imbalance():
     """A 10 mV start on one node of each cell, in a checkerboard, held only for the operating
     point at zero supply: without mismatch the cells would ramp up exactly balanced, where a
     real cell's mismatch picks a side."""
-    lines = ["", "* power-up state: 10 mV on one node of each cell at zero supply"]
-    entries = []
-    for row in range(16):
-        for column in range(16):
-            node = "q" if (row + column) % 2 else "qb"
-            entries.append("v(%s)=0.01" % CELL_NODE.format(row=row, column=column, node=node))
-            other = "qb" if node == "q" else "q"
-            entries.append("v(%s)=0" % CELL_NODE.format(row=row, column=column, node=other))
-    for start in range(0, len(entries), 8):
-        lines.append(".ic " + " ".join(entries[start:start + 8]))
-    return lines
+    return cell_ics("* power-up state: 10 mV on one node of each cell at zero supply",
+                    lambda value: ("0.01", "0") if value else ("0", "0.01"))
 
 
 def read_checks(cycles, name):

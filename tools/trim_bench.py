@@ -102,8 +102,12 @@ def injection_points(first, second, tclk):
     return points
 
 
+def points_text(points):
+    return " ".join("%g %g" % point for point in points)
+
+
 def injection_pwl(first, second, tclk):
-    return "pwl(%s)" % " ".join("%g %g" % point for point in injection_points(first, second, tclk))
+    return "pwl(%s)" % points_text(injection_points(first, second, tclk))
 
 
 class SliceBench:
@@ -141,7 +145,7 @@ class SliceBench:
             first = HISTORY_CURRENT if history == 0 else -HISTORY_CURRENT
         for name, sign in (("iinjp", 1.0), ("iinjn", -1.0)):
             points = injection_points(max(sign * first, 0.0), max(sign * current, 0.0), self.tclk)
-            self.session.command("alter @%s[pwl] = [ %s ]" % (name, " ".join("%g %g" % p for p in points)))
+            self.session.command("alter @%s[pwl] = [ %s ]" % (name, points_text(points)))
 
     def run(self):
         """Fire CYCLES times and return q of the last firing, dl - dlb at its sae and vcl there."""
