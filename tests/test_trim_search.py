@@ -121,3 +121,53 @@ def test_injection_pulses_sit_in_their_cycles():
     # swapped order gives swapped cycles
     swapped = trim_bench.injection_points(-1e-6, 3e-6, 10e-9)
     assert _level(swapped, 1.2e-9) == -1e-6 and _level(swapped, 11.2e-9) == 3e-6
+
+
+def test_injection_ends_at_sae():
+    sae_time = 2.8e-9
+    points = trim_bench.injection_points(3e-6, -1e-6, 10e-9, sae_time)
+    assert _level(points, sae_time - 0.4e-9) == 3e-6
+    assert _level(points, 10e-9 + sae_time - 0.4e-9) == -1e-6
+    assert _level(points, sae_time + 0.1e-9) == 0.0 and _level(points, sae_time - 0.9e-9) == 0.0
+
+
+def test_deck_fires_through_saedrv():
+    deck = trim_bench.deck_text("header.spice", "cells.spice", 1.08, 10e-9)
+    print(deck)
+    assert "xsaedrv wlon fire w1 sdone san sae vdd 0 saedrv" in deck
+    assert "xdsae sae 0 cparasitic c=%gf" % (3 * trim_bench.SAE_AMPLIFIER_FF) in deck
+    # sae comes from saedrv alone, never from a source of the bench
+    assert not [line for line in deck.splitlines() if line.startswith("v") and " sae" in line]
+
+
+class FakeSession:
+    def __init__(self, values):
+        self.values = values
+        self.commands = []
+
+    def command(self, line):
+        self.commands.append(line)
+        return ""
+
+    def value(self, name):
+        return self.values[name]
+
+
+def test_undecided_firing_is_counted():
+    session = FakeSession({"tsae": 12.8e-9, "tend": 15.2e-9, "qdiff": -0.05, "din": 1e-3, "vclsae": 0.52})
+    bench = trim_bench.SliceBench(session, 1.08, 10e-9)
+    q, differential, vcl = bench.run()
+    assert q == 0 and differential == 1e-3 and vcl == 0.52
+    assert bench.unresolved == 1 and bench.firings == 1
+    assert abs(bench.smallest - 0.05) < 1e-12
+    assert abs(bench.sae_high - 2.4e-9) < 1e-15
+    session.values["qdiff"] = 1.0
+    assert bench.run()[0] == 1
+    assert bench.unresolved == 1 and bench.firings == 2
+
+
+def test_firing_is_read_before_sae_falls():
+    session = FakeSession({"tsae": 12.8e-9, "tend": 15.2e-9, "qdiff": 1.0, "din": 0.0, "vclsae": 0.5})
+    trim_bench.SliceBench(session, 1.08, 10e-9).run()
+    reads = [line for line in session.commands if line.startswith("meas tran qdiff")]
+    assert reads == ["meas tran qdiff find outputs at=%g" % (15.2e-9 - trim_bench.READ_MARGIN)]

@@ -4,8 +4,10 @@ Chooses each sample's code at 27 C in trim mode, then measures the offset in rea
 (precharge released, inputs floating on the bitline loads, a known differential set before sae)
 at the corner's temperature. Each measured firing follows one firing driven to a known q, and the
 residual is the worse of the offsets after a q of 1 and after a q of 0, since dout's latch and
-the bitlines carry the last read into the next. One ngspice session a sample keeps one mismatch
-draw throughout.
+the bitlines carry the last read into the next. The amplifier fires through saedrv, timed by
+ctrl's window flop and word-line stop, into the sae load of the macro, and a firing still
+undecided when sae falls is counted. One ngspice session a sample keeps one mismatch draw
+throughout.
 """
 
 import os
@@ -38,7 +40,15 @@ HISTORY_CURRENT = 5.0e-6
 MID_CODE = 8
 STEP_CODES = (4, 12)
 DECIDED_V = 0.3
-READ_END = 3.2e-9
+# sae stays high until the delay chain clears after the word line, about 2.4 ns at ss; a run
+# ends this long after sae rises, and a firing is read just before sae falls
+READ_DELAY = 3.2e-9
+READ_MARGIN = 20e-12
+CLOCK_DELAY = 0.2e-9
+INJECT_LEAD = 0.8e-9
+W1_LOAD_FF = 10.0
+SAE_WIRE_FF = 12.0
+SAE_AMPLIFIER_FF = 41.0
 # print step and largest internal step of a run: a 200 ps largest step stopped two of 100
 # samples with "Timestep too small" at a kit buffer's internal node
 PRINT_STEP = 50e-12
@@ -46,19 +56,43 @@ MAX_STEP = 50e-12
 
 
 def deck_text(header, netlist, vdd, tclk):
-    """Slice with one column of bitcells and three of capacitance, controls through kit buffers."""
+    """Slice with one column of bitcells and three of capacitance, fired through saedrv."""
     lines = [
         "* trim bench of the read slice",
         ".include %s" % header,
         ".include %s" % netlist,
         "vvdd vdd 0 %g" % vdd,
         "vvdda vdda 0 %g" % vdd,
-        "vpc pc_in 0 dc %g" % vdd,
-        "xbpc pc pc_in vdd 0 sg13g2_buf_4",
-        "vcs cs0_in 0 dc 0",
-        "xbcs cs0 cs0_in vdd 0 sg13g2_buf_1",
-        "vsae sae_in 0 pulse(0 %g 1.6n 50p 50p 1.4n %g)" % (vdd, tclk),
-        "xbsae sae sae_in vdd 0 sg13g2_buf_4",
+
+        # clock and window flop as in ctrl; the window ends itself through san
+        "vclk clk_in 0 pulse(0 %g %g 50p 50p %g %g)" % (vdd, CLOCK_DELAY, tclk / 2 - 50e-12, tclk),
+        "xbclk ck clk_in vdd 0 sg13g2_buf_4",
+        "vgo go_in 0 dc %g" % vdd,
+        "xbgo go go_in vdd 0 sg13g2_buf_1",
+        "xwin win ck go wloffb vdd 0 sg13g2_dfrbpq_1",
+        "xw1a winb win vdd 0 sg13g2_inv_1",
+        "xw1b w1 winb vdd 0 sg13g2_inv_4",
+        "xww1 w1 0 cparasitic c=%gf" % W1_LOAD_FF,
+        "xwlon wlon w1 vdd 0 sg13g2_dlygate4sd3_1",
+        "vfire fire_in 0 dc %g" % vdd,
+        "xbfire fire fire_in vdd 0 sg13g2_buf_1",
+        "xsaedrv wlon fire w1 sdone san sae vdd 0 saedrv",
+        "xwlf wloff san go vdd 0 sg13g2_nand2_1",
+        "xwlb wloffb wloff vdd 0 sg13g2_inv_1",
+        "xwl1 wlong1 sdone vdd 0 sg13g2_dlygate4sd3_1",
+
+        # sae wire and the three other amplifiers, as the capacitance that
+        # benches/blocks/sense_saeload.sp measures for one amplifier at ss
+        "xwsae sae 0 cparasitic c=%gf" % SAE_WIRE_FF,
+        "xdsae sae 0 cparasitic c=%gf" % (3 * SAE_AMPLIFIER_FF),
+
+        # precharge released and column 0 selected while the window is open in reads; acc is low
+        # in trim mode, so precharge stays on
+        "vacc acc_in 0 dc 0",
+        "xbacc acc acc_in vdd 0 sg13g2_buf_1",
+        "xpcx pcx w1 acc vdd 0 sg13g2_nand2_2",
+        "xbpc pc pcx vdd 0 sg13g2_buf_4",
+        "xbcs cs0 pcx vdd 0 sg13g2_inv_2",
         "vtrim trim_in 0 dc %g" % vdd,
         "xbtrim trim trim_in vdd 0 sg13g2_buf_1",
         "vidle idle_in 0 dc 0",
@@ -86,17 +120,20 @@ def deck_text(header, netlist, vdd, tclk):
         lines.append("xwbl%d bl%d 0 cparasitic c=%gf" % (column, column, wire))
         lines.append("xwblb%d blb%d 0 cparasitic c=%gf" % (column, column, wire))
     lines.append("xload so sob q vdd 0 dout")
-    lines.append("iinjp bl0 0 %s" % injection_pwl(0.0, 0.0, tclk))
-    lines.append("iinjn blb0 0 %s" % injection_pwl(0.0, 0.0, tclk))
+    lines.append("iinjp bl0 0 %s" % injection_pwl(0.0, 0.0, tclk, 2e-9))
+    lines.append("iinjn blb0 0 %s" % injection_pwl(0.0, 0.0, tclk, 2e-9))
+
+    # the window flop starts cleared
+    lines.append(".ic v(win)=0")
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
 
-def injection_points(first, second, tclk):
-    """Current pulses of 0.8 ns before sae in the first and the second cycle."""
+def injection_points(first, second, tclk, sae_time=1.6e-9):
+    """Current pulses of 0.8 ns that end at sae in the first and the second cycle."""
     points = [(0.0, 0.0)]
     for cycle, current in enumerate((first, second)):
-        start = cycle * tclk + 0.8e-9
+        start = cycle * tclk + sae_time - INJECT_LEAD
         points += [(start, 0.0), (start + 20e-12, current), (start + 820e-12, current),
                    (start + 840e-12, 0.0)]
     return points
@@ -106,8 +143,8 @@ def points_text(points):
     return " ".join("%g %g" % point for point in points)
 
 
-def injection_pwl(first, second, tclk):
-    return "pwl(%s)" % points_text(injection_points(first, second, tclk))
+def injection_pwl(first, second, tclk, sae_time=1.6e-9):
+    return "pwl(%s)" % points_text(injection_points(first, second, tclk, sae_time))
 
 
 class SliceBench:
@@ -115,10 +152,21 @@ class SliceBench:
         self.session = session
         self.vdd = vdd
         self.tclk = tclk
+        self.sae_time = 2e-9
+        self.current = (0.0, None)
+        self.unresolved = 0
+        self.firings = 0
+        self.smallest = float("inf")
+        self.sae_high = float("inf")
         self.session.command("save v(so) v(sob) v(dl) v(dlb) v(sae) v(xs.vcl)")
 
     def set_temperature(self, temp):
+        """Set the temperature and time the injection from where sae rises there."""
         self.session.command("option temp=%g" % temp)
+        self.session.command("tran %g %g 0 %g" % (PRINT_STEP, CLOCK_DELAY + 0.6 * self.tclk, MAX_STEP))
+        self.session.command("meas tran tsae when v(sae)=%g rise=1" % (self.vdd / 2))
+        self.sae_time = self.session.value("tsae")
+        self.set_injection(*self.current)
 
     def set_code(self, code):
         for bit in range(4):
@@ -126,43 +174,44 @@ class SliceBench:
             self.session.command("alter vtc%d dc=%g" % (bit, level))
 
     def set_mode(self, trim):
-        vdd, tclk = self.vdd, self.tclk
-        if trim:
-            self.session.command("alter @vpc[pulse] = [ %g %g 0.5n 50p 50p 2.45n %g ]" % (vdd, vdd, tclk))
-            self.session.command("alter @vcs[pulse] = [ 0 0 0.5n 50p 50p 2.45n %g ]" % tclk)
-            self.session.command("alter vtrim dc=%g" % vdd)
-        else:
-            self.session.command("alter @vpc[pulse] = [ %g 0 0.5n 50p 50p 2.45n %g ]" % (vdd, tclk))
-            self.session.command("alter @vcs[pulse] = [ 0 %g 0.5n 50p 50p 2.45n %g ]" % (vdd, tclk))
-            self.session.command("alter vtrim dc=0")
+        self.session.command("alter vacc dc=%g" % (0.0 if trim else self.vdd))
+        self.session.command("alter vtrim dc=%g" % (self.vdd if trim else 0.0))
 
     def set_injection(self, current, history=None):
         """Pull current from bl0 (negative: from blb0) before sae, so dl - dlb follows its sign
         flipped; history 0 or 1 drives the first firing to that q, None repeats the current."""
+        self.current = (current, history)
         if history is None:
             first = current
         else:
             first = HISTORY_CURRENT if history == 0 else -HISTORY_CURRENT
         for name, sign in (("iinjp", 1.0), ("iinjn", -1.0)):
-            points = injection_points(max(sign * first, 0.0), max(sign * current, 0.0), self.tclk)
+            points = injection_points(max(sign * first, 0.0), max(sign * current, 0.0), self.tclk,
+                                      self.sae_time)
             self.session.command("alter @%s[pwl] = [ %s ]" % (name, points_text(points)))
 
     def run(self):
-        """Fire CYCLES times and return q of the last firing, dl - dlb at its sae and vcl there."""
-        stop = (CYCLES - 1) * self.tclk + READ_END
+        """Fire CYCLES times and return q of the last firing, dl - dlb at its sae and vcl there.
+        The firing is read just before sae falls, and one still undecided then is counted."""
+        stop = (CYCLES - 1) * self.tclk + self.sae_time + READ_DELAY
         self.session.command("tran %g %g 0 %g" % (PRINT_STEP, stop, MAX_STEP))
         half = self.vdd / 2
         self.session.command("meas tran tsae when v(sae)=%g rise=%d" % (half, CYCLES))
+        self.session.command("meas tran tend when v(sae)=%g fall=%d" % (half, CYCLES))
         tsae = self.session.value("tsae")
-        tread = tsae + 1.25e-9
+        tread = self.session.value("tend") - READ_MARGIN
         self.session.command("let inputs = v(dl) - v(dlb)")
         self.session.command("let outputs = v(so) - v(sob)")
         self.session.command("meas tran din find inputs at=%g" % tsae)
         self.session.command("meas tran vclsae find v(xs.vcl) at=%g" % tsae)
         self.session.command("meas tran qdiff find outputs at=%g" % tread)
         qdiff = self.session.value("qdiff")
+        self.firings += 1
+        self.smallest = min(self.smallest, abs(qdiff))
+        self.sae_high = min(self.sae_high, tread + READ_MARGIN - tsae)
         if abs(qdiff) < DECIDED_V:
-            raise SimulationError("sense amplifier undecided: so - sob = %.3f V" % qdiff)
+            self.unresolved += 1
+            print("firing undecided when sae falls: so - sob = %.3f V" % qdiff, flush=True)
         return (1 if qdiff > 0 else 0), self.session.value("din"), self.session.value("vclsae")
 
     def fire_trim(self, code):
@@ -200,8 +249,40 @@ class SliceBench:
         return differential, vcl, 0.5 * (low + high)
 
 
+# devices on the x1 / so side of the amplifier, each shifted alone
+SENSITIVITY_DEVICES = (
+    ("pair", "n.xs.xsa.xin1.nsg13_lv_nmos"),
+    ("latch_nmos", "n.xs.xsa.xln1.nsg13_lv_nmos"),
+    ("latch_pmos", "n.xs.xsa.xlp1.nsg13_lv_pmos"),
+    ("reset_out", "n.xs.xsa.xrs1.nsg13_lv_pmos"),
+    ("reset_x", "n.xs.xsa.xrx1.nsg13_lv_pmos"),
+    ("kickback", "n.xs.xsa.xkc1.nsg13_lv_nmos"),
+    ("tail", "n.xs.xsa.xtail.nsg13_lv_nmos"),
+)
+SENSITIVITY_SHIFT = 1.0e-3
+SENSITIVITY_RANGE = 0.5e-6
+SENSITIVITY_ITERATIONS = 10
+
+
+def measure_sensitivity(bench, temp):
+    """Input offset that a +1 mV delvto on each device alone causes, at mid code in reads."""
+    bench.set_temperature(temp)
+    base, vcl_sae, crossing = bench.offset(MID_CODE, 1, iterations=12)
+    figures = [("offset_mid_mv", base * 1e3), ("vcl_sae", vcl_sae)]
+    for label, instance in SENSITIVITY_DEVICES:
+        bench.session.command("alter @%s[delvto]=%g" % (instance, SENSITIVITY_SHIFT))
+        shifted = bench.offset(MID_CODE, 1, centre=crossing, span=SENSITIVITY_RANGE,
+                               iterations=SENSITIVITY_ITERATIONS)[0]
+        bench.session.command("alter @%s[delvto]=0" % instance)
+        gain = (shifted - base) / SENSITIVITY_SHIFT
+        print("%s: %+.3f mV a mV" % (label, gain), flush=True)
+        figures.append(("sens_%s" % label, gain))
+    return figures
+
+
 def main(argv):
     step_mode = "--step" in argv
+    sensitivity_mode = "--sensitivity" in argv
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     folder = os.environ["SIGNOFF_DIR"]
@@ -218,10 +299,16 @@ def main(argv):
              SEARCH_TEMP, temp), flush=True)
     with Session(deck, folder, log=os.path.join(folder, "ngspice.log")) as session:
         bench = SliceBench(session, vdd, tclk)
-        if step_mode:
+        if sensitivity_mode:
+            figures = measure_sensitivity(bench, temp)
+        elif step_mode:
             figures = measure_steps(bench, temp)
         else:
             figures = trim_sample(bench, temp)
+    figures.append(("unresolved", bench.unresolved))
+    figures.append(("firings", bench.firings))
+    figures.append(("smallest_split_v", bench.smallest))
+    figures.append(("sae_high_ns", bench.sae_high * 1e9))
     for name, value in figures:
         print("%s = %.4f" % (name, value))
     return 0
@@ -249,7 +336,8 @@ def trim_sample(bench, temp):
 
 
 def measure_steps(bench, temp):
-    """Trim step from the offsets at two codes, at 27 C and at the corner, and vcl in both modes."""
+    """Trim step and systematic offset from the offsets at two codes, at 27 C and at the corner,
+    and vcl in both modes."""
     figures = []
     for label, kelvin in (("27c", SEARCH_TEMP), ("corner", temp)):
         if label == "corner" and kelvin == SEARCH_TEMP:
@@ -262,8 +350,12 @@ def measure_steps(bench, temp):
         figures.append(("vcl_trim_%s" % label, bench.run()[2]))
         low, vcl_sae, _ = bench.offset(STEP_CODES[0], 1)
         high = bench.offset(STEP_CODES[1], 1)[0]
+        step = (high - low) / (STEP_CODES[1] - STEP_CODES[0])
         figures.append(("vcl_sae_%s" % label, vcl_sae))
-        figures.append(("step_%s_mv" % label, (high - low) / (STEP_CODES[1] - STEP_CODES[0]) * 1e3))
+        figures.append(("step_%s_mv" % label, step * 1e3))
+        # offset at the centre of the code range, where the units sit equally on both sides
+        centre = 0.5 * (low + high) - step * (0.5 * sum(STEP_CODES) - 0.5 * (trim_search.CODES - 1))
+        figures.append(("systematic_%s_mv" % label, centre * 1e3))
     return figures
 
 

@@ -27,3 +27,11 @@ gain during regeneration. The budget assumed latch devices under 1 mV referred t
 Give the latch NMOS and PMOS four to eight times their area at the same W/L, and the reset
 devices matched geometry, then size the trim units again, because the larger latch nodes lower
 the step. The row stays on the pending list with its worst figure until that is done.
+
+## After the fix
+
+The latch NMOS is now 4u/0.52u, the trim unit's node a 0.225u, and the half-step unit gives
+exactly half a step. The per-device sensitivities that the sizing came from, the steps at each
+corner and the trim runs of 20 seeds are in doc/notes/sense-sizing.md. At ss every residual of the
+20 seeds is within 4 mV (worst 3.45 mV, `signoff sim signoff/renfold.toml trim --corner ss
+--samples 20 -j 2`, schematic), with offsets before trim from -6.8 to +9.5 mV (4.2 mV one sigma).

@@ -26,3 +26,39 @@ compressed the differential at the pair's gates from 180 mV to 50 mV, so the sma
 Note that in trim mode dl and dlb are held by precharge, so the compensation's mismatch shows in
 reads and not in the trim search. Its share of the read offset is estimated at about 1 mV sigma
 and must be checked in the mismatch run.
+
+## Sense enable held to the next window
+
+### What failed
+
+sae was first held in a set-reset latch that the opening of the next window cleared, so that an
+amplifier kept the whole cycle to decide. In the trim testbench at ss (1.08 V, 0 C, mid code, no
+mismatch, schematic, sae through saedrv) the fall of sae at the start of the next cycle pushed
+dl and dlb up by about 0.3 V. The second firing of the run then met its inputs near 0.72 V
+instead of 0.45 V and decided the other way from the first one at the same code.
+
+### Cause
+
+When sae falls, the reset devices pull x1 and x2 from ground to vdd, and the pair's drains couple
+that step into its gates. The tail releases the common source at the same time. In trim mode the
+charge goes through precharge into `vcl`, which the clamp holds only upwards, so the inputs take
+a few nanoseconds to return through the bleed. Cleared at the next window, sae fell about 2 ns
+before the next firing.
+
+### Fix
+
+saedrv sets sae with sdone, fire and w1 and holds it only while sdone stays high. The delay chain
+clears a few gate delays after the word line ends, so sae is high for about 2.4 ns at ss instead
+of 0.84 ns, and the kick comes about 7 ns before the next firing. In the trim testbench and the
+trim-mode macro deck (benches/blocks/macro_trim.sp) dl and dlb are back at their level before the
+next cycle starts.
+
+## Untrimmed share of the compensation
+
+In trim mode precharge holds dl and dlb, so the charge that a kickback device returns does not
+move its input, and the trim search never sees that device's mismatch. In reads it does. The
+sensitivity runs (doc/notes/sense-sizing.md) give 0.70 mV at the input a mV of delvto on one
+2u/2u device at ss and 0.74 mV at ff, about 2 mV one sigma for the two devices, which the trim
+does not see. The residuals of 20 seeds at ss (1.3 mV one sigma) show that less than that stays
+in practice. A smaller device lowers this share with the square root of its area, at the cost of
+a slower read at ss.

@@ -33,5 +33,14 @@ fixed load was then removed to save energy. The trim testbench now measures the 
 | ss | 0.64 mV | -5.0 to +4.6 mV | 0.21 mV |
 
 Note that the step changes about four times between ss and ff, so a step of 2.5 mV or less at ff
-leaves a range near +/-5 mV at ss, short of +/-7 mV. The half-step unit gives about a third of a
-step instead of a half, and its node a can be widened to correct it.
+leaves a range near +/-5 mV at ss, short of +/-7 mV.
+
+## Half-step unit
+
+The half-step trim-mode unit gave about a third of a step. Its switches were not those of a
+normal unit: the off switch beside each switched node had its source on vdd instead of on the
+node, so node a carried one 0.2u diffusion where a normal unit's node carries two, and the
+difference of nodes a and b was half that of a normal unit. Each node of the unit now carries the
+same two switches as a normal unit, the second held off by its gate on vdd, so the unit gives
+exactly half a step. The holders that keep both nodes at vdd while trim is low add the same
+diffusion to both nodes and cancel in the difference.
