@@ -3,40 +3,54 @@
 + rd3 rd2 rd1 rd0 pc cse wle wde sae stby wake trim vdd vss
 
 * Buffer the clock
-* buf_8: seventeen flop clock pins and wire, about 60 fF
-xckb ck clk vdd vss sg13g2_buf_8
+* buf_4: nine flop clock pins, two clock gates and wire, about 40 fF
+xckb ck clk vdd vss sg13g2_buf_4
 
 * Decode the next cycle from the inputs and the present stby
-* Flags are registered so that they settle together with the window flop and cannot glitch.
+* acc and wr are registered so that they settle together with the window flop and cannot glitch.
 * size-1 gates: each drives one or two gate inputs
 xmenb menb men vdd vss sg13g2_inv_1
-xwenb wenb wen vdd vss sg13g2_inv_1
 xtrmb trmb trm vdd vss sg13g2_inv_1
 xaccn accnext menb slp stby trm vdd vss sg13g2_nor4_1
 xtrfn trfnext trmb slp stby vdd vss sg13g2_nor3_1
-xrdn rdnext accnext wenb vdd vss sg13g2_and2_1
 xwrn wrnext accnext wen vdd vss sg13g2_and2_1
-xfin firenext rdnext trfnext vdd vss sg13g2_or2_1
 xgon gonext accnext trfnext vdd vss sg13g2_or2_1
 
-* Register address and data
-* dfrbpq_1: each ra drives about eight gates (10 fF), each rd one write driver
+* Register the address
+* dfrbpq_1: each ra drives about eight gates (10 fF)
 xra5 ra5 ck a5 vdd vdd vss sg13g2_dfrbpq_1
 xra4 ra4 ck a4 vdd vdd vss sg13g2_dfrbpq_1
 xra3 ra3 ck a3 vdd vdd vss sg13g2_dfrbpq_1
 xra2 ra2 ck a2 vdd vdd vss sg13g2_dfrbpq_1
 xra1 ra1 ck a1 vdd vdd vss sg13g2_dfrbpq_1
 xra0 ra0 ck a0 vdd vdd vss sg13g2_dfrbpq_1
-xrd3 rd3 ck d3 vdd vdd vss sg13g2_dfrbpq_1
-xrd2 rd2 ck d2 vdd vdd vss sg13g2_dfrbpq_1
-xrd1 rd1 ck d1 vdd vdd vss sg13g2_dfrbpq_1
-xrd0 rd0 ck d0 vdd vdd vss sg13g2_dfrbpq_1
 
-* Register standby, wake and trim
+* Register the data in write cycles only
+* The clock gate latches wrnext while clk is low, so the data flops see no edge in other cycles
+* and rd holds the last written word, which only the write drivers use.
+* lgcp_1: four flop clock pins
+xckd ckd ck wrnext vdd vss sg13g2_lgcp_1
+* dfrbpq_1: each rd drives one write driver
+xrd3 rd3 ckd d3 vdd vdd vss sg13g2_dfrbpq_1
+xrd2 rd2 ckd d2 vdd vdd vss sg13g2_dfrbpq_1
+xrd1 rd1 ckd d1 vdd vdd vss sg13g2_dfrbpq_1
+xrd0 rd0 ckd d0 vdd vdd vss sg13g2_dfrbpq_1
+
+* Register standby, wake and trim when one of them changes
+* The gate opens when slp or trm differs from its register, or while the wake cycle is due, so
+* these three flops take an edge only around standby and trim mode. After power-up the registers
+* disagree with their inputs or hold them already, so the gate needs no reset.
+* xor2_1 and or3_1: static in accesses, single gate loads
+xslx slpx slp stby vdd vss sg13g2_xor2_1
+xprx prevx stby prev vdd vss sg13g2_xor2_1
+xtrx trmx trm trim vdd vss sg13g2_xor2_1
+xmdo modenext slpx prevx trmx vdd vss sg13g2_or3_1
+* lgcp_1: three flop clock pins
+xckm ckm ck modenext vdd vss sg13g2_lgcp_1
 * dfrbpq_1: stby and trim drive four slices (20 fF) and the next-cycle decode
-xstby stby ck slp vdd vdd vss sg13g2_dfrbpq_1
-xprev prev ck stby vdd vdd vss sg13g2_dfrbpq_1
-xtrim trim ck trm vdd vdd vss sg13g2_dfrbpq_1
+xstby stby ckm slp vdd vdd vss sg13g2_dfrbpq_1
+xprev prev ckm stby vdd vdd vss sg13g2_dfrbpq_1
+xtrim trim ckm trm vdd vdd vss sg13g2_dfrbpq_1
 * nor2b_2: wake drives four slices, 20 fF
 xwake wake stby prev vdd vss sg13g2_nor2b_2
 
@@ -45,7 +59,15 @@ xwake wake stby prev vdd vss sg13g2_nor2b_2
 * dfrbpq_1: each flag drives two or three gate inputs
 xacc acc ck accnext vdd vdd vss sg13g2_dfrbpq_1
 xwr wr ck wrnext vdd vdd vss sg13g2_dfrbpq_1
-xfire fire ck firenext vdd vdd vss sg13g2_dfrbpq_1
+
+* Decode the firing from the registered flags
+* fire may glitch just after the edge, while sdone is still low, so sae cannot fire early.
+* Reads are acc without wr, trim firings trim with neither stby nor prev.
+* size-1 gates: static in back-to-back reads, single gate loads
+xrdf readf wr acc vdd vss sg13g2_nor2b_1
+xtrmr trimb trim vdd vss sg13g2_inv_1
+xtrff trimf trimb stby prev vdd vss sg13g2_nor3_1
+xfire fire readf trimf vdd vss sg13g2_or2_1
 
 * Open the window on the rising edge
 * The window flop clears itself through wloffb, so the pulses do not depend on the clock low phase.
@@ -55,13 +77,13 @@ xw1a winb win vdd vss sg13g2_inv_1
 xw1b w1 winb vdd vss sg13g2_inv_4
 
 * Drive pc and cse
-* nand2_2: drives inv_8 and inv_2 inputs
-xpcx pcx w1 acc vdd vss sg13g2_nand2_2
-* inv_8: drives two inv_16 inputs, about 60 fF
-xpcy pcy pcx vdd vss sg13g2_inv_8
-* two inv_16: 0.6 pF of precharge gates within 0.15 ns
-xpc1 pc pcy vdd vss sg13g2_inv_16
-xpc2 pc pcy vdd vss sg13g2_inv_16
+* pc stays low while wde is high, so precharge never fights the write drivers at the end of a write.
+* a21oi_2: drives two inv_2 inputs, cse fast ahead of the word line
+xpcx pcx w1 acc wde vdd vss sg13g2_a21oi_2
+* inv_2: drives one inv_8 input, about 18 fF
+xpcy pcy pcx vdd vss sg13g2_inv_2
+* inv_8: the precharge gates take about 0.3 pC at tt, edges under 0.2 ns at ss
+xpc1 pc pcy vdd vss sg13g2_inv_8
 * inv_2: 20 fF of column decoder
 xcse cse pcx vdd vss sg13g2_inv_2
 
@@ -69,68 +91,16 @@ xcse cse pcx vdd vss sg13g2_inv_2
 * dlygate4sd3_1: ra and pc settle before the word line rises
 xwlon wlon w1 vdd vss sg13g2_dlygate4sd3_1
 
-* Delay sense enable with NMOS-limited pairs
-* Each pair delays only the rising edge, so the chain clears within a few gate delays.
-* Six pairs put sae 0.80 ns after wle at tt and 1.05 ns at sf. Add or remove whole pairs to
-* move it by about 0.13 ns at tt and 0.17 ns at sf each.
-
-* pair 1
-xsp1 ss1 wlon vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ fast reset of the chain
-xsn1 ss1 wlon sm1 vss sg13_lv_nmos w=0.15u l=0.13u $ narrow short stack like the cell read path
-xsm1 sm1 wlon vss vss sg13_lv_nmos w=0.15u l=0.13u $ second of the stack
-xsc1 vss ss1 vss vss sg13_lv_nmos w=0.4u l=0.5u $ gate load sets the step delay
-xfp1 sd1 ss1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ restoring inverter, twice the nmos
-xfn1 sd1 ss1 vss vss sg13_lv_nmos w=0.3u l=0.13u $ fast fall resets the next pair
-
-* pair 2
-xsp2 ss2 sd1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ fast reset of the chain
-xsn2 ss2 sd1 sm2 vss sg13_lv_nmos w=0.15u l=0.13u $ narrow short stack like the cell read path
-xsm2 sm2 sd1 vss vss sg13_lv_nmos w=0.15u l=0.13u $ second of the stack
-xsc2 vss ss2 vss vss sg13_lv_nmos w=0.4u l=0.5u $ gate load sets the step delay
-xfp2 sd2 ss2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ restoring inverter, twice the nmos
-xfn2 sd2 ss2 vss vss sg13_lv_nmos w=0.3u l=0.13u $ fast fall resets the next pair
-
-* pair 3
-xsp3 ss3 sd2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ fast reset of the chain
-xsn3 ss3 sd2 sm3 vss sg13_lv_nmos w=0.15u l=0.13u $ narrow short stack like the cell read path
-xsm3 sm3 sd2 vss vss sg13_lv_nmos w=0.15u l=0.13u $ second of the stack
-xsc3 vss ss3 vss vss sg13_lv_nmos w=0.4u l=0.5u $ gate load sets the step delay
-xfp3 sd3 ss3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ restoring inverter, twice the nmos
-xfn3 sd3 ss3 vss vss sg13_lv_nmos w=0.3u l=0.13u $ fast fall resets the next pair
-
-* pair 4
-xsp4 ss4 sd3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ fast reset of the chain
-xsn4 ss4 sd3 sm4 vss sg13_lv_nmos w=0.15u l=0.13u $ narrow short stack like the cell read path
-xsm4 sm4 sd3 vss vss sg13_lv_nmos w=0.15u l=0.13u $ second of the stack
-xsc4 vss ss4 vss vss sg13_lv_nmos w=0.4u l=0.5u $ gate load sets the step delay
-xfp4 sd4 ss4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ restoring inverter, twice the nmos
-xfn4 sd4 ss4 vss vss sg13_lv_nmos w=0.3u l=0.13u $ fast fall resets the next pair
-
-* pair 5
-xsp5 ss5 sd4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ fast reset of the chain
-xsn5 ss5 sd4 sm5 vss sg13_lv_nmos w=0.15u l=0.13u $ narrow short stack like the cell read path
-xsm5 sm5 sd4 vss vss sg13_lv_nmos w=0.15u l=0.13u $ second of the stack
-xsc5 vss ss5 vss vss sg13_lv_nmos w=0.4u l=0.5u $ gate load sets the step delay
-xfp5 sd5 ss5 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ restoring inverter, twice the nmos
-xfn5 sd5 ss5 vss vss sg13_lv_nmos w=0.3u l=0.13u $ fast fall resets the next pair
-
-* pair 6
-xsp6 ss6 sd5 vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ fast reset of the chain
-xsn6 ss6 sd5 sm6 vss sg13_lv_nmos w=0.15u l=0.13u $ narrow short stack like the cell read path
-xsm6 sm6 sd5 vss vss sg13_lv_nmos w=0.15u l=0.13u $ second of the stack
-xsc6 vss ss6 vss vss sg13_lv_nmos w=0.4u l=0.5u $ gate load sets the step delay
-xfp6 sdone ss6 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ restoring inverter, twice the nmos
-xfn6 sdone ss6 vss vss sg13_lv_nmos w=0.3u l=0.13u $ fast fall resets the next pair
-
-* Fire sae in reads and trim
-* nand3_1: drives two inverters
-xsan san sdone fire w1 vdd vss sg13g2_nand3_1
-* inv_4: four tail gates, 40 fF
-xsae sae san vdd vss sg13g2_inv_4
+* Time sense enable from the word-line start
+* saedrv: NMOS-limited delay pairs that track the cell, and the sae driver
+xsaedrv wlon fire w1 sdone san sae vdd vss saedrv
 
 * Delay the end of a write
+* The delay gates take sdone only in writes, so they stay still in reads and trim firings.
+* and2_1: one delay gate input
+xwls wlstart sdone wr vdd vss sg13g2_and2_1
 * dlygate4sd3_1: stretch the write word line to about 2 ns
-xwl1 wlong1 sdone vdd vss sg13g2_dlygate4sd3_1
+xwl1 wlong1 wlstart vdd vss sg13g2_dlygate4sd3_1
 xwl2 wlong2 wlong1 vdd vss sg13g2_dlygate4sd3_1
 xwl3 wlong wlong2 vdd vss sg13g2_dlygate4sd3_1
 * nand3_1 and nand2_1: single gate loads
@@ -140,16 +110,24 @@ xwlf wloff san wlgn vdd vss sg13g2_nand2_1
 xwlb wloffb wloff vdd vss sg13g2_inv_1
 
 * Drive wle
-* nand3_1: drives one inv_4 input
-xwlen wlen wlon acc wloffb vdd vss sg13g2_nand3_1
+* w1 falls three gates before wloffb returns high, so it keeps wle from pulsing again while wlon
+* is still high at the end of the window.
+* nand4_1: drives one inv_4 input
+xwlen wlen wlon w1 acc wloffb vdd vss sg13g2_nand4_1
 * inv_4: 30 fF of row decoder
 xwle wle wlen vdd vss sg13g2_inv_4
 
 * Hold wde until after wle falls
+* nand2_1: follows wloffb in writes and stays high otherwise, so the delay gate is still in reads
+xwdi wdoffi wloff wr vdd vss sg13g2_nand2_1
 * dlygate4sd1_1: wde falls between the wle fall and the pc rise
-xwdo wdoffb wloffb vdd vss sg13g2_dlygate4sd1_1
-* nand3_1: drives one inv_4 input
-xwden wden w1 wr wdoffb vdd vss sg13g2_nand3_1
+xwdo wdoffb wdoffi vdd vss sg13g2_dlygate4sd1_1
+
+* Start wde once pc is low
+* inv_1 on pc: one nand4 input, so the write drivers never pull dl against the dl precharge
+xpcb pcb pc vdd vss sg13g2_inv_1
+* nand4_1: drives one inv_4 input
+xwden wden w1 wr wdoffb pcb vdd vss sg13g2_nand4_1
 * inv_4: four write drivers, 40 fF
 xwde wde wden vdd vss sg13g2_inv_4
 .ends

@@ -18,6 +18,6 @@ xpd dl pc vcl vss sg13_lv_nmos w=1.4u l=0.8u
 xpdb dlb pc vcl vss sg13_lv_nmos w=1.4u l=0.8u
 
 * equalize
-* 0.8u/0.8u: same pass rule as precharge
-xeq dl pc dlb vss sg13_lv_nmos w=0.8u l=0.8u
+* min width, L 0.8u for the pass rule: the residue after a write follows vcl on both lines alike
+xeq dl pc dlb vss sg13_lv_nmos w=0.15u l=0.8u
 .ends

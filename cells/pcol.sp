@@ -2,13 +2,15 @@
 .subckt pcol bl blb pc vcl vdda vss
 
 * precharge from vcl
-* 1.2u/0.8u: L 0.8u keeps Vt 0.1 V under vdda - vcl at sf 0 C; W restores a written bitline in 6 ns at sf
+* 1.2u/0.8u: L 0.8u keeps Vt 0.1 V under vdda - vcl at sf 0 C; W tracks the recovering vcl
+* within 5 mV at the next edge after a write at sf, where 1.0u left 5.2 mV in the macro
 xpb bl pc vcl vss sg13_lv_nmos w=1.2u l=0.8u
 xpbb blb pc vcl vss sg13_lv_nmos w=1.2u l=0.8u
 
 * equalize
-* 0.8u/0.8u: same pass rule, brings the pair together ahead of precharge
-xeq bl pc blb vss sg13_lv_nmos w=0.8u l=0.8u
+* min width: what is left 6 ns after a write is vcl's own recovery, common to both lines, so a
+* wider equalizer only loads pc
+xeq bl pc blb vss sg13_lv_nmos w=0.15u l=0.8u
 
 * cross-coupled holders
 * min PMOS: keeps the high bitline at vcl against leakage
