@@ -9,9 +9,9 @@ xbleed vcl vdd 0 0 sg13_lv_nmos w=0.15u l=6u
 xcvcl vcl 0 cparasitic c=50f
 
 * bitline precharge and equalize stand-in, as in pcol
-xpb bl pc vcl 0 sg13_lv_nmos w=0.3u l=0.8u
-xpbb blb pc vcl 0 sg13_lv_nmos w=0.3u l=0.8u
-xeq bl pc blb 0 sg13_lv_nmos w=0.3u l=0.8u
+xpb bl pc vcl 0 sg13_lv_nmos w=1.0u l=0.8u
+xpbb blb pc vcl 0 sg13_lv_nmos w=1.0u l=0.8u
+xeq bl pc blb 0 sg13_lv_nmos w=0.15u l=0.8u
 
 * bitline wire as in the array, plus holders and junctions of the slice
 xcbl bl 0 cparasitic c=22f
@@ -20,12 +20,13 @@ xcslice bl 0 cparasitic c=4f
 xcsliceb blb 0 cparasitic c=4f
 
 * mux stand-in between the bitlines and dl, dlb
-xmux bl cs dl 0 sg13_lv_nmos w=1u l=0.5u
-xmuxb blb cs dlb 0 sg13_lv_nmos w=1u l=0.5u
+xmux bl cs dl 0 sg13_lv_nmos w=1u l=1.2u
+xmuxb blb cs dlb 0 sg13_lv_nmos w=1u l=1.2u
 
 * dl precharge stand-in and dl wire with the other mux junctions
-xpd dl pc vcl 0 sg13_lv_nmos w=0.5u l=0.8u
-xpdb dlb pc vcl 0 sg13_lv_nmos w=0.5u l=0.8u
+xpd dl pc vcl 0 sg13_lv_nmos w=1.4u l=0.8u
+xpdb dlb pc vcl 0 sg13_lv_nmos w=1.4u l=0.8u
+xeqd dl pc dlb 0 sg13_lv_nmos w=0.15u l=0.8u
 xcdl dl 0 cparasitic c=15f
 xcdlb dlb 0 cparasitic c=15f
 
@@ -54,8 +55,9 @@ xwdn wl0 wln 0 0 sg13_lv_nmos w=1.2u l=0.13u
 xcwl wl0 0 cparasitic c=7f
 xrowload wl0 0 cparasitic c=18f
 
-* write enable, 2 ns pulses
-vwde wdes 0 pwl(0 0 2.5n 0 2.55n {vdd} 4.5n {vdd} 4.55n 0 12.5n 0 12.55n {vdd} 14.5n {vdd} 14.55n 0)
+* write enable, pulses of wdew (2 ns as in the macro, 1 ns for the margin run)
+.param wdew=2n
+vwde wdes 0 pwl(0 0 2.5n 0 2.55n {vdd} {2.5n+wdew} {vdd} {2.55n+wdew} 0 12.5n 0 12.55n {vdd} {12.5n+wdew} {vdd} {12.55n+wdew} 0)
 rwde wdes wder 1k
 xwdei1 wden wder vdd 0 sg13g2_inv_1
 xwdei2 wde wden vdd 0 sg13g2_inv_1
@@ -94,6 +96,7 @@ x15 bl blb 0 vdda vdda 0 bitcell
 .control
 save v(bl) v(blb) v(dl) v(dlb) v(wl0) v(wde) v(vcl) v(vdd) v(x0.q) v(x0.qb)
 tran 5p 20n
+wrdata waves_full.txt v(wde) v(wl0) v(dl) v(dlb) v(bl) v(blb) v(x0.q) v(x0.qb)
 let half = v(vdd)[0]/2
 let diff = v(x0.q) - v(x0.qb)
 
@@ -112,5 +115,16 @@ meas tran state1 find diff at=11n
 meas tran state0 find diff at=19.5n
 echo "write1_state_v = $&state1"
 echo "write0_state_v = $&state0"
+
+* same writes with wde at half its width
+alterparam wdew=1n
+reset
+tran 5p 20n
+wrdata waves_half.txt v(wde) v(wl0) v(dl) v(dlb) v(bl) v(blb) v(x0.q) v(x0.qb)
+let diff = v(x0.q) - v(x0.qb)
+meas tran half1 find diff at=11n
+meas tran half0 find diff at=19.5n
+echo "write1_half_state_v = $&half1"
+echo "write0_half_state_v = $&half0"
 .endc
 .end

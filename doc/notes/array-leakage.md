@@ -53,3 +53,12 @@ below their source, balance those of its '0' cells, so their current becomes sma
 would then leak through its pull-down and load only, about 0.45 nA at ff, 85 C. This is an
 estimate from the single-device figures above and has not been simulated. Precharge must then
 restore the bitlines from near 0 V inside the wake cycle.
+
+## In the present standby
+
+With the deeper standby clamp (standby-current.md) the source lines and bitlines sit at 0.785 V at
+ff, 1.32 V, 85 C. The 256 cells then take 176.9 nA, 0.69 nA a cell: 0.34 nA in the off pull-down,
+0.32 nA in the off access device and 0.02 nA in the off load, whose source is now 0.54 V under its
+n-well. The figures are four times those of one slice in `signoff sim benches/blocks/standby.toml
+standby_slice --corner ff` (schematic), divided by 256. The bitcell still misses its own 0.55 nA
+target, but the array meets the 200 nA limit.
