@@ -141,3 +141,80 @@ calculation. Each was then checked against the macro as built.
        q, and trm is registered like every control input. The README's port table states it.
      - The sequencer and its cocotb bench are not built yet; they are on the pending list
        with this rule.
+
+Review of the first macro
+-------------------------
+
+The first macro on transistors was read from its netlists and benches, with the results of a
+clean-clone sign-off run, by a reviewer who had no part in it. Each case below was checked
+against the netlists before it was kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The trim bench fired one amplifier from a kit buffer with a flat 1.4 ns sae, while the
+       macro's sae ended itself about 0.84 ns after it rose at ss and drove four amplifiers. In
+       trim mode at ss every firing of the macro ended undecided, and q kept the previous read.
+     - Risks residual_offset; the trim path of a tester was not simulated.
+     - sae is held in saedrv until the delay chain clears after the word line (2.3 ns to
+       2.5 ns at ss). The trim bench fires through saedrv with ctrl's window flop and
+       word-line stop, into the sae wire and three amplifier loads measured by
+       ``benches/blocks/sense_saeload.sp``.
+     - ``trim`` bench (``unresolved``, ``smallest_split_v``, ``sae_high_ns``),
+       ``benches/blocks/macro_trim.sp`` at ss, the ``march_unresolved`` and
+       ``read_unresolved`` rows.
+   * - F2
+     - The latch's mismatch reached the input almost 1:1 at ff (12 mV one sigma before trim),
+       and the step at ss was a quarter of the step at ff, so the range at ss was about +-5 mV.
+     - Blocks residual_offset.
+     - Latch NMOS 4u/0.52u sized from the measured sensitivities, trim units widened for a
+       3.1 mV step at ff and 85 C, the half-step unit made exactly half a step
+       (doc/notes/sense-sizing.md). ff still misses: the pair and the kickback devices leave
+       about 4 mV one sigma there.
+     - ``trim`` and ``trimstep`` benches at five corners, the ``residual_offset`` row (pending
+       at ff).
+   * - F3
+     - Read energy was 3.52 pJ at tt, most of it in the clock, the flip-flops and the pc
+       drivers rather than the bitlines.
+     - Blocks read_energy.
+     - A breakdown by block from separate supplies; data flip-flops and the standby and trim
+       registers clocked through kit clock gates only when they change; pc driver sized for
+       the 0.3 pC the line takes; write-stretch delays gated by the write flag; minimum
+       equalizers. 3.19 pJ, still over the limit (doc/notes/read-energy.md).
+     - ``benches/blocks/energy_read.sp``, the ``read_energy`` row (pending).
+   * - F4
+     - In standby the write drivers' 2u pull-downs leaked from dl at ``vcl``, and the cells
+       alone exceeded 200 nA at ff with the source line 0.24 V below vdda.
+     - Blocks standby_current.
+     - Stacked write-driver pull-downs, short-channel wake switch and bleed footer, and a
+       standby clamp of a PMOS diode over an NMOS diode that puts the source line at 0.785 V
+       at ff, 181.3 nA, with retention checked at fs, 85 C over 10 mismatch samples
+       (doc/notes/standby-current.md).
+     - ``standby`` bench, ``benches/blocks/standby_slice.sp`` and ``standby_long.sp``, the
+       ``wake_*_errors`` rows.
+   * - F5
+     - dout is a latch, so an amplifier that did not fire shows the previous q, and a quarter
+       of the march's checks equal the bit read before them. 192 of the 256 cells, every
+       half-selected one, are never read, and the cell is never judged with mismatch.
+     - Risks bit_errors.
+     - Every firing of the march, the read bench and the wake benches is checked just before
+       sae falls (or when q is checked, if sae is still high). A cell bench with 20 seeds
+       judges read stability and write margin at the mean less three sigma. The 64-word march
+       is a make target whose results are not recorded yet.
+     - ``march_unresolved``, ``read_unresolved``, ``cell_read_margin``, ``cell_write_margin``
+       rows; pending key march-64-word.
+   * - F6
+     - Lesser cases: offset before trim is printed at code 8, already half a step from zero;
+       at ss the bitline holders never turn on (their source is at 0.52 V); at both ends of a
+       write the driver overlapped pc by about one gate.
+     - Minor.
+     - The write enable now waits for pc to fall and pc waits for wde to fall, so they never
+       overlap (cells/ctrl.sp). The code-8 offset and the holders at ss are unchanged.
+     - ``benches/blocks/ctrl_timing.sp`` at ss; the other two are not covered.
