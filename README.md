@@ -41,35 +41,35 @@ for each size beside the device.
 ## Results
 
 Every figure below is from the schematic (no layout is drawn yet), simulated by `.ci/run` in a
-clean clone of the commit "Trim residual after a forced q of 1 and of 0, faster trim and read
-benches, diode-limited wake pull-down, defined power-up state in the start-up bench" (the CI
-run). That run was stopped at about 117 minutes while its start-up bench, then holding 20 us of
-standby, was still running at every corner, so it has no start-up figure and no verdict; the
-start-up row comes from single `signoff sim` runs of the 2 us bench, as its Run column says.
-Worst is the worst corner of those listed.
+clean clone of the commit "Unresolved-firing counts, bitcell margins under mismatch, wake benches
+from a settled standby" (the CI run: 5394 s on 8 cores, SIGNOFF OPEN). Worst is the worst corner
+of those listed.
 
-| Figure | Limit | Worst | Corner of the worst | Corners run | Status | Run |
-|---|---|---|---|---|---|---|
-| march bit errors, typical (function_typical) | 0 | 0 bits | tt | tt | met | CI run |
-| march bit errors (bit_errors) | 0 | 0 bits | all | tt ss ff sf fs | met on the schematic; the row asks for the extracted slice | CI run |
-| access time, clk pin to q (access_time) | at most 4.0 ns | 3.77 ns | ss | tt ss ff sf fs | met | CI run |
-| access time, stretch | at most 3.0 ns | 3.77 ns | ss | tt ss ff sf fs | missed (stretch) | CI run |
-| bitline split at sae (bitline_split) | at least 50 mV | 280 mV | ss | tt ss ff sf fs | met | CI run |
-| read energy (read_energy) | at most 2.5 pJ | 3.52 pJ | tt | tt | missed, pending | CI run |
-| residual offset after trim, 20 seeds, worse of the two histories (residual_offset) | at most 4 mV | 10.8 mV | fs | tt ss ff sf fs | missed, pending | CI run (98 of 100 samples ran; 2 stopped with "Timestep too small" at a 200 ps step, since set back to 50 ps) |
-| offset before trim, mid code, 20 seeds | reported | -13.7 to +30.1 mV | ff | tt ss ff sf fs | reported | CI run |
-| input-referred noise, estimate (input_noise) | at most 0.8 mV rms | 0.307 mV rms | ss, 85 C | ss, 85 C | met | CI run |
-| noise estimate, stretch | at most 0.5 mV rms | 0.307 mV rms | ss, 85 C | ss, 85 C | met (stretch) | CI run |
-| array standby current (standby_current) | at most 200 nA | 291.1 nA | ff | ff | missed, pending | CI run |
-| start-up errors (startup), 2 us of standby | 0 | 0 bits | all | tt ss ff sf fs | met | `signoff sim signoff/renfold.toml startup --corner tt,ff,sf,fs` and `--corner ss`, at the commit "Start-up bench holds 2 us of standby, trim runs back at a 50 ps step, pending rows from the sign-off run of the wake fix" |
-| model agreement, sequencer and flow rows | | not built | | | pending | |
+| Figure | Limit | Worst | Corner of the worst | Corners run | Status |
+|---|---|---|---|---|---|
+| march bit errors, typical (function_typical) | 0 | 0 bits | tt | tt | met |
+| march bit errors (bit_errors) | 0 | 0 bits | all | tt ss ff sf fs | met on the schematic; the row asks for the extracted slice |
+| march and read firings unresolved when sae falls (march_unresolved, read_unresolved) | 0 | 0 | all | tt ss ff sf fs | met |
+| access time, clk pin to q (access_time) | at most 4.0 ns | 3.81 ns | ss | tt ss ff sf fs | met |
+| access time, stretch | at most 3.0 ns | 3.81 ns | ss | tt ss ff sf fs | missed (stretch) |
+| bitline split at sae (bitline_split) | at least 50 mV | 254 mV | ss | tt ss ff sf fs | met |
+| read energy (read_energy) | at most 2.5 pJ | 3.19 pJ | tt | tt | missed, pending |
+| residual offset after trim, 20 seeds (residual_offset) | at most 4 mV | 7.92 mV | ff | tt ss ff sf fs | missed, pending; 97 of 100 samples gave a value |
+| offset before trim, mid code, 20 seeds | reported | -6.7 to +30.2 mV | ff | tt ss ff sf fs | reported |
+| trim step at ff, 85 C (trim_step_ff, project row) | at most 3.2 mV | 3.07 mV | ff | ff | met |
+| input-referred noise, estimate (input_noise) | at most 0.8 mV rms | 0.189 mV rms | ss, 85 C | ss, 85 C | met, and the 0.5 mV stretch |
+| array standby current (standby_current) | at most 200 nA | 181.3 nA | ff | ff | met |
+| start-up errors (startup) | 0 | 0 bits | all | tt ss ff sf fs | met |
+| wake from a settled standby (wake_*_errors) | 0 | 0 bits | all | ss sf fs ff | met |
+| bitcell read margin, mean less three sigma of 20 seeds (cell_read_margin) | at least 100 mV | 151.8 mV | fs | fs | met |
+| bitcell write margin, mean less three sigma of 20 seeds (cell_write_margin) | at least 50 mV | 87.0 mV | sf | sf | met |
+| model agreement, sequencer and flow rows | | not built | | | pending |
 
-Read figures a corner in the CI run: access 2.29 ns (tt), 3.77 ns (ss), 1.68 ns (ff), 2.93 ns
-(sf), 2.90 ns (fs); read energy 3.52 pJ at tt (2.58 to 4.91 pJ at the other corners, which have
-no limit). The residual offset is measured in a read that follows a firing driven to q = 1 and,
-separately, to q = 0; the two differ by up to 1.7 mV at ff and 0.2 mV at ss. The trim step
-without mismatch, printed by the trimstep bench, is 2.14 mV at ff and 27 C and 2.46 mV at ff and
-85 C in the CI run (target 2.5 mV, a stretch row, trim_step_ff). The open items and their
+Read figures a corner in the CI run: access 2.30 ns (tt), 3.81 ns (ss), 1.72 ns (ff), 2.92 ns
+(sf), 2.96 ns (fs); read energy 3.19 pJ at tt (2.36 to 4.32 pJ at the other corners, which have
+no limit). Worst residual a corner: ff 7.92, sf 5.58, fs 5.22, tt 4.73, ss 3.59 mV. sae is held
+until the sense-enable delay chain clears after the word line, 2.3 ns to 2.5 ns at ss, so a
+decision near the crossing resolves before the amplifier resets. The open items and their
 reasons are in `signoff/pending`.
 
 ## Ports
@@ -118,27 +118,30 @@ runs the whole sign-off (well over an hour on 8 cores), and `make pending` print
 
 | Bench | What it simulates | Figures |
 |---|---|---|
-| march | whole macro from a checkerboard: 16 words (one per row, all four mux columns) written and read, 0.2 us of clamped standby, read again, inverse written and read | bit_errors |
-| read | whole macro after warm-up: a read right after a write of the opposite value in the same column, both data values, and reads after 1 us of men = 0 with the clock stopped for all but its first and last two cycles | access_ns, split_mv (bitlines at sae), split_dl_mv, energy_pj |
-| trim | slice with one column of cells per sample: 4-bit search at 27 C in trim mode, then the offset in reads (precharge released, a known differential set on the bitline before sae) at the corner's temperature, each read following a firing driven to q = 1 and to q = 0; the residual is the worse of the two | residual_mv, residual_after_q1_mv, residual_after_q0_mv, offset_mv (mid code, after q = 1), code |
-| trimstep | slice without mismatch: offsets at codes 4 and 12 at 27 C and at the corner, `vcl` in trim mode and at sae in a read | step_27c_mv, step_corner_mv, vcl_trim_*, vcl_sae_* |
+| march | whole macro from a checkerboard: 16 words (one per row, all four mux columns) written and read, 0.2 us of clamped standby, read again, inverse written and read | bit_errors, unresolved (firings whose so and sob are less than 0.8 of the supply apart when sae falls) |
+| read | whole macro after warm-up: a read right after a write of the opposite value in the same column, both data values, and reads after 1 us of men = 0 with the clock stopped for all but its first and last two cycles | access_ns, split_mv (bitlines at sae), split_dl_mv, energy_pj, unresolved |
+| trim | slice with one column of cells per sample, fired through saedrv with ctrl's window flop into the sae load of four amplifiers: 4-bit search at 27 C in trim mode, then the offset in reads (precharge released, a known differential set on the bitline before sae) at the corner's temperature, each read following a firing driven to q = 1 and to q = 0; the residual is the worse of the two | residual_mv, residual_after_q1_mv, residual_after_q0_mv, offset_mv (mid code, after q = 1), code, unresolved, sae_high_ns |
+| trimstep | slice without mismatch: offsets at codes 4 and 12 at 27 C and at the corner, `vcl` in trim mode and at sae in a read | step_27c_mv, step_corner_mv, systematic_*_mv, vcl_trim_*, vcl_sae_* |
 | noise | slice amplifier in its integration phase, .noise integrated to one over twice the sensing phase's length (an estimate) | input_mv, sense_ns |
 | standby | whole macro from a start in standby, clock stopped, 20 us; means of the vdda current over 18-19 us and 19-20 us | array_na, window_change_pct, periphery_na |
-| startup | whole macro: supply ramp into standby, wake, write, read, slp raised inside a read, 2 us of standby with the clock stopped, wake and read back | errors |
+| startup | whole macro: supply ramp into standby, wake, write, read, slp raised inside a read, 0.2 us of standby with the clock stopped, wake and read back | errors |
+| wake_ss, wake_sf, wake_fs, wake_ff | whole macro started in standby at the levels that a long standby settles to at the corner (doc/notes/long-standby.md), wake, sixteen words read | errors, unresolved |
+| cell | bitcells under mismatch: N-curve read margin with the word line high and the bitlines at `vcl`, and the dl level at which a cell flips when written through a slice's mux | read_svnm_mv, write_margin_mv |
 | vt | single devices: Vt against length and body bias, clamp diode Vsg | vt_*, vsg_* |
 
-The decks `march.sp`, `read.sp`, `standby.sp` and `startup.sp` are generated by
-`tools/make_benches.py` from cycle tables; CI regenerates them and fails if they differ from the
-committed ones. Block benches used while sizing are in `benches/blocks/` with their own
+The decks `march.sp`, `read.sp`, `standby.sp`, `startup.sp` and `wake_*.sp` are generated by
+`tools/make_benches.py` from cycle tables, and `benches/blocks/energy_read.sp` (the read bench
+with one supply a block) by `tools/make_energy_bench.py`, which it calls; CI regenerates them and
+fails if they differ from the committed ones. Block benches used while sizing are in `benches/blocks/` with their own
 configurations (`signoff sim benches/blocks/slice.toml slice_read --corner tt`).
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| cells/ | one block a file: bitcell, row16, array, rowdec, coldec, wdrv, clamp, pcol, mux4, sa, slice, ctrl, dout, and the top `sram64x4` |
+| cells/ | one block a file: bitcell, row16, array, rowdec, coldec, wdrv, clamp, pcol, mux4, sa, slice, ctrl with its sense-enable generator saedrv, dout, and the top `sram64x4` |
 | benches/ | the macro and slice benches that signoff runs, and `blocks/` |
-| tools/ | trim search, trim bench driver, noise integrator, bench generator |
+| tools/ | trim search, trim bench driver, noise integrator, bench generators, a numpy waveform plotter (`wave_png.py`) for looking at `wrdata` files |
 | tests/ | pytest tests of the measurement code |
 | doc/ | design review, design notes |
 | signoff/ | renfold.toml, the locked limits renfold.limits.toml, pending |

@@ -81,3 +81,7 @@ settled 0.725 V, because the kit cells and the buffers start from 0 V and couple
 in the first picoseconds. At the cold corners that errs towards the case that risks a read (high
 bitlines after the wake). A start from an operating point with the same `.ic` went into dynamic
 gmin stepping and was stopped after 10 minutes.
+
+In the `.ci/run` of the commit "Unresolved-firing counts, bitcell margins under mismatch, wake
+benches from a settled standby" (schematic) the four wake benches read every word back with 0
+errors and no unresolved firing at ss, sf, fs and ff.

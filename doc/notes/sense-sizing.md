@@ -165,18 +165,34 @@ firing stood at least 1.09 V apart when sae fell (smallest_split_v), and sae sta
 least 2.49 ns (sae_high_ns). Its waveforms show dl and dlb back at their level before each cycle
 starts.
 
+## Sign-off run
+
+The `.ci/run` of the commit "Unresolved-firing counts, bitcell margins under mismatch, wake
+benches from a settled standby" (schematic, seeds 1 to 20 at each corner) ran the trim bench at
+all five corners with the sizing above.
+
+| Corner | Offset before trim (mid code) | Residual, worst of those that ran | Seeds over 4 mV | Samples without a value |
+|---|---|---|---|---|
+| tt | -6.7 to +18.8 mV | 4.73 mV | 1 | 0 |
+| ss | -6.5 to +10.2 mV | 3.59 mV | 0 | 0 |
+| ff | -5.1 to +30.2 mV | 7.92 mV | 5 | 1 (seed 2, no crossing in its bracket) |
+| sf | -6.1 to +15.0 mV | 5.58 mV | 1 | 0 |
+| fs | -2.0 to +12.2 mV | 5.22 mV | 2 | 2 (seeds 7 and 19, timestep too small) |
+
+The trimstep bench in the same run gave 2.48 mV at ff and 27 C and 3.07 mV at ff and 85 C.
+
 ## Open items
 
-- residual_offset is met at ss (worst 3.45 mV) and missed at ff (worst 7.92 mV, 5 of 19 seeds
-  over 4 mV). tt, sf and fs were not run with 20 seeds, and the trimstep bench was not run at fs.
-
+- residual_offset is met at ss only. The seeds over 4 mV at tt, sf and fs are those whose offset
+  before trim lies beyond the range, and at ff those with a large history difference as well.
 - The offset before trim at ff is not yet at 3 mV one sigma. The pair alone gives about 3.5 mV
   at ff in the slice, so the pair needs more area as well as the latch, and a smaller kickback
   device lowers both its untrimmed share and the sae energy.
 - The step at ss is about 0.23 times the step at ff. A range that covers the largest offset of
-  the 20 seeds at ss (+9.5 mV at mid code) with 20% to spare needs about 1.6 mV at ss, which
+  the 20 seeds at ss (+10.2 mV at mid code) with 20% to spare needs about 1.6 mV at ss, which
   would be about 7 mV at ff, far past the 3.2 mV that the residual at ff allows. The range at ss
-  is +/-5.3 mV, and three of the 20 seeds ended on code 0 or 15.
+  is +/-5.3 mV.
+- At fs two samples stopped with "timestep too small" at the trim bench's 50 ps step.
 - The amplifiers' share of the read energy is above its target.
-- An earlier sae (item of the timing budget, a split of 100 to 150 mV at the worst corner) was not
-  tried. The split on the bitline at ss is 261 mV at sae, so one or two delay pairs could go.
+- An earlier sae (a split of 100 to 150 mV at the worst corner) was not tried. The split on the
+  bitline at ss is 254 mV at sae, so one or two delay pairs could go.

@@ -62,3 +62,28 @@ The march is one job a corner, 38 to 53 minutes in the runs so far with the othe
 and it sets the floor of a sign-off run: about an hour on 8 cores, against the 30 minutes aimed
 at. What is left to gain is in the device count (ctrl's flip-flops at half their transistors)
 and in the write cycle, which costs three times a cycle with men = 0.
+
+## Run of the sense, energy and standby changes
+
+The `.ci/run` of the commit "Unresolved-firing counts, bitcell margins under mismatch, wake
+benches from a settled standby", in a clean clone with the 8 cores to itself, took 5394 s, over
+the 75 minutes planned for the run with the extracted slice. The table gives the wall time of
+each run with the other cores busy, from the times of the files in its run folder, added over
+the runs of a bench.
+
+| Bench | Runs | Total | Longest run |
+|---|---|---|---|
+| trim | 100 | 389 min | 6.5 min |
+| march | 5 | 159 min | 32.7 min |
+| read | 5 | 53 min | 11.3 min |
+| startup | 5 | 43 min | 8.9 min |
+| wake_ss, wake_sf, wake_fs, wake_ff | 4 | 24 min | 6.1 min |
+| cell | 40 | 18 min | 0.6 min |
+| trimstep | 1 | 6.5 min | 6.5 min |
+| standby, noise | 2 | 2.3 min | 2.2 min |
+
+The trim bench now costs about twice a sample what it did (3.5 to 6.5 minutes, against 1.2 to
+2.1), because each firing runs through saedrv with ctrl's window flop and its kit delay gate,
+and at ff two of every five samples fall outside their narrow residual brackets and search the
+whole range again. It is now the largest share of the run. Shortening the start-up bench's
+standby to 0.2 us brought it from about 20 minutes a corner to under 9.
