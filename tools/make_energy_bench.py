@@ -28,8 +28,8 @@ SUPPLIES = [
 STROBES = ["pc", "cse", "wle", "wde", "sae"]
 GROUPS = {
     "vclk": lambda name, cell: name.startswith("xck"),
-    "vreg": lambda name, cell: re.match(r"sg13g2_(dfrbp|dfrbpq|dlhq|dlhrq|dllrq|sdfbbp|edfrbp|dfrbpq|dlhr)", cell) is not None,
-    "vpc": lambda name, cell: name in ("xpcx", "xpcy", "xpc1", "xpc2", "xpc3", "xpc4", "xcse") or name.startswith("xpcd"),
+    "vreg": lambda name, cell: re.match(r"sg13g2_dfrbpq?_", cell) is not None,
+    "vpc": lambda name, cell: name in ("xpcx", "xpcy", "xpc1", "xcse"),
     "vdly": lambda name, cell: cell.startswith("sg13g2_dlygate"),
     "vsae": lambda name, cell: cell == "saedrv",
 }
@@ -50,7 +50,7 @@ def ctrl_copy(text):
         if tokens and tokens[0].lower() == ".subckt":
             tokens[1] = "energy_ctrl"
             i = tokens.index("vdd")
-            tokens[i:i + 1] = ["vclk", "vreg", "vpc", "vdly", "vsae", "vdd"]
+            tokens[i:i + 1] = list(GROUPS) + ["vdd"]
             out.append(" ".join(tokens))
             continue
         if tokens and tokens[0].lower().startswith("x"):
