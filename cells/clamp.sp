@@ -27,7 +27,8 @@ xblf blm stbyb vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * wake pull-down through an NMOS diode, so that it fades near one NMOS threshold
 * diode 0.2u/1u: the long channel's lower Vt stops it near the awake vcl at ss and sf; 0.3u
-* pulled vcl 63 mV under it at tt, where standby now leaves vcl lower
+* pulled vcl 63 mV under it at tt, where standby now leaves vcl lower. With the slice's vcl
+* capacitor the wake cycle ends up to 67 mV above the awake vcl at ss and sf, and the first reads pass.
 xwkd vcl vcl wkm vss sg13_lv_nmos w=0.2u l=1u
 * switch 0.3u/0.13u: on during the wake cycle only, L 0.13u for its high Vt (0.3u/0.5u leaked 5 nA at ff 85 C)
 xwk wkm wake vss vss sg13_lv_nmos w=0.3u l=0.13u

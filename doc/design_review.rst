@@ -117,8 +117,9 @@ calculation. Each was then checked against the macro as built.
      - A NAND SR latch on the sense nodes loads them according to the last q, so the offset
        moves by about two trim steps with the previous read.
      - Risks residual_offset.
-     - dout puts identical inverters between so/sob and a NOR latch, so the sense nodes see
-       the same load whatever q holds.
+     - dout puts identical inverters between so/sob and the latch, so the sense nodes see
+       the same load whatever q holds. The first version let the reset inverter drive q as
+       well, which G1 below mended.
      - ``trim`` bench runs with dout connected and measures the residual in a read that
        follows a firing driven to q = 1 and, separately, to q = 0; ``trim.residual_mv`` is the
        worse (``residual_after_q1_mv``, ``residual_after_q0_mv``).
@@ -218,3 +219,59 @@ against the netlists before it was kept.
      - The write enable now waits for pc to fall and pc waits for wde to fall, so they never
        overlap (cells/ctrl.sp). The code-8 offset and the holders at ss are unchanged.
      - ``benches/blocks/ctrl_timing.sp`` at ss; the other two are not covered.
+
+Found while closing the sense path
+----------------------------------
+
+The cases below were found by testbench runs while the residual offset and the hot crossings
+were worked on. Each was reproduced with the amplifier or slice alone before the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - dout's reset inverter drove both the NOR latch and q, so at ff, where a near-balanced
+       firing holds so and sob near 0.45 V in the inverters' gain region, so carried more load
+       than sob (+7 mV to +10 mV of systematic offset) and the load followed the last q (3.6 mV
+       between a read after q = 1 and after q = 0). The first fix (S2) did not cover it.
+     - Blocked residual_offset at ff.
+     - Two inverters a side, a NAND latch and a dummy NAND that loads the reset side as the q
+       driver loads the set side (doc/notes/dout-history-offset.md).
+     - ``trim`` bench (``residual_after_q1_mv``, ``residual_after_q0_mv``) and ``trimstep``
+       (``systematic_27c_mv``, ``systematic_corner_mv``) at five corners.
+   * - G2
+     - The 2u/2u NMOS kickback devices carried about 2 mV one sigma of offset that trim mode,
+       with precharge holding the inputs, never saw, and at ff they returned almost no charge.
+     - Risked residual_offset.
+     - MIM capacitors of about 10 fF from sae to each input (doc/notes/slice-sense-kickback.md).
+     - ``trim`` bench at five corners; slice_read at ss for the decision time.
+   * - G3
+     - The trim bench's operating point needed source stepping in every run, because gmin
+       stepping could not settle saedrv's gate-load nodes; a few samples stopped with
+       "Transient op failed" or "timestep too small" and gave no value.
+     - Left samples of residual_offset without a value.
+     - The bench starts the delay pairs' nodes, dout's latch and the column's cells from
+       ``.ic`` values, and gmin stepping then settles at once.
+     - ``trim`` bench samples at five corners (a sample without a value fails the row).
+   * - G4
+     - At the hot crossings precharge left the columns 5 mV to 8 mV under ``vcl``, because
+       ``vcl`` had no capacitance of its own and dipped 0.37 V when pc returned.
+     - Risked the restore budget at the crossings.
+     - A 1 pF MIM capacitor from ``vcl`` to vdda in each slice (doc/notes/vcl-restore-hot.md).
+     - slice_restore and slice_read at the four crossings (doc/notes/crossings.md), outside CI.
+   * - G5
+     - pc returned about 0.25 ns after sae at ff, while a firing near its crossing was still
+       deciding, so the dl precharge and equalizer, whose own mismatch then set how fast each
+       input was pulled back to ``vcl``, moved the offset. In seed 2 at ff they moved it by
+       0.12 mV at 27 C and by 3.5 mV at 85 C, which the code chosen at 27 C could not follow.
+     - Blocked residual_offset at ff.
+     - Each slice holds its dl precharge off while sae is high (pcd = pc and not sae), so an
+       amplifier decides on floating inputs in reads and in trim mode alike
+       (doc/notes/dl-precharge-decision.md).
+     - ``trim`` bench at five corners.

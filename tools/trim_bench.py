@@ -123,8 +123,13 @@ def deck_text(header, netlist, vdd, tclk):
     lines.append("iinjp bl0 0 %s" % injection_pwl(0.0, 0.0, tclk, 2e-9))
     lines.append("iinjn blb0 0 %s" % injection_pwl(0.0, 0.0, tclk, 2e-9))
 
-    # the window flop starts cleared
-    lines.append(".ic v(win)=0")
+    # start every latch in a known state, so the operating point has one answer
+    lines.append(".ic v(win)=0 v(xload.qt)=0 v(xload.qn)=%g" % vdd)
+    # the delay pairs' gate-load nodes, which gmin stepping cannot resolve, rest high
+    lines.append(".ic " + " ".join("v(xsaedrv.ss%d)=%g" % (pair, vdd) for pair in range(1, 7)))
+    for row in range(ROWS):
+        value = vdd * (row % 2)
+        lines.append(".ic v(xc0_%d.q)=%g v(xc0_%d.qb)=%g" % (row, value, row, vdd - value))
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
@@ -256,7 +261,6 @@ SENSITIVITY_DEVICES = (
     ("latch_pmos", "n.xs.xsa.xlp1.nsg13_lv_pmos"),
     ("reset_out", "n.xs.xsa.xrs1.nsg13_lv_pmos"),
     ("reset_x", "n.xs.xsa.xrx1.nsg13_lv_pmos"),
-    ("kickback", "n.xs.xsa.xkc1.nsg13_lv_nmos"),
     ("tail", "n.xs.xsa.xtail.nsg13_lv_nmos"),
 )
 SENSITIVITY_SHIFT = 1.0e-3

@@ -83,7 +83,7 @@ reasons are in `signoff/pending`.
 | d[3:0] | in | write data |
 | q[3:0] | out | read data; holds until the next read or trim firing |
 | slp | in | standby; registered, acted on at the cycle boundary with the word lines low. Accesses are ignored while the registered slp is 1 and in the wake cycle after it falls. The clock may stop during standby |
-| trm | in | trim mode, registered; precharge holds every sense input at `vcl` and each cycle fires all four sense amplifiers onto q |
+| trm | in | trim mode, registered; precharge holds every sense input at `vcl` until sae rises, and each cycle fires all four sense amplifiers onto q |
 | tc0..tc3[3:0] | in | trim code of each sense amplifier, offset binary, not registered: it reaches the sense amplifier directly, so the code present during a cycle's sense enable decides that cycle's q. Change tc only while clk is low and before the rising edge of the cycle that fires on it, and read q in that same cycle |
 | vdd | supply | periphery |
 | vdda | supply | array, clamps, source-line switches, precharge (same voltage as vdd) |

@@ -3,7 +3,8 @@
 The sense amplifier (cells/sa.sp) is an NMOS-input StrongARM with a 4-bit trim of switched
 diffusions on the pair's drains x1 and x2 and a half-step load that is switched in only in trim
 mode. Its sense enable comes from saedrv (cells/saedrv.sp) through one sg13g2_inv_4 that drives the
-four amplifiers and about 12 fF of wire. The sizes below are the ones in the tree.
+four amplifiers and about 12 fF of wire, and its outputs drive dout (cells/dout.sp). The sizes
+below are the ones in the tree.
 
 | Device | Size | Reason |
 |---|---|---|
@@ -11,8 +12,8 @@ four amplifiers and about 12 fF of wire. The sizes below are the ones in the tre
 | latch NMOS | 4u/0.52u | four times the first area at the same W/L, for the share at ff |
 | latch PMOS | 1u/0.26u | reaches the input at 0.13 mV a mV or less |
 | tail | 4u/0.13u | a 1u tail cuts the latch share at ff by a fifth and slows ss by a third |
-| kickback devices | 2u/2u | read at ss within its budget (doc/notes/slice-sense-kickback.md) |
-| trim unit | 0.225u and 0.15u switched nodes | step of about 3 mV at ff, 85 C |
+| kickback capacitors | MIM 2.6 um by 2.6 um, about 10 fF | read at ss within its budget, no threshold to mismatch (doc/notes/slice-sense-kickback.md) |
+| trim unit | 0.26u and 0.15u switched nodes | step of about 3 mV at ff, 85 C, with the MIM kickback and the new dout |
 | half-step unit | one unit with its second switches held off | exactly half a step |
 
 ## Offset sensitivities
@@ -83,14 +84,14 @@ quarter, so node a of the unit was widened from 0.2u to 0.225u. The step at ff a
 
 ## Sense enable
 
-saedrv keeps the delay chain and san as they were for the word line and the write stretch, and
-holds sae in a complex gate that sdone, fire and w1 set and that sae itself holds while sdone
-stays high. sae therefore ends a few gate delays after the chain clears, after the word line,
-instead of a few gate delays after it rose. A decided StrongARM draws no current, so the longer
-sae costs only the kickback described in doc/notes/slice-sense-kickback.md, which is back within
-a few millivolts before the next cycle. Precharge returns while sae is still high. The decided
-outputs do not move, and dout sees the same set or reset input until sae falls, so q does not
-change.
+saedrv sets sae from the third of its delay pairs (sready), with fire and w1, and sae itself
+holds it until a release node (shold) falls, about 0.4 ns after the chain clears at ss. sae
+therefore ends after the word line, about 2.2 ns after it rose at ss, instead of a few gate
+delays after it rose (doc/notes/sae-timing.md). A decided StrongARM draws no current, so the
+longer sae costs only the kickback described in doc/notes/slice-sense-kickback.md, which is back
+within a few millivolts before the next cycle. Precharge returns while sae is still high. The
+decided outputs do not move, and dout sees the same set or reset input until sae falls, so q
+does not change.
 
 The trim bench fires the amplifier through saedrv, with ctrl's window flop, its word-line stop
 and its precharge and column-select gates, into the sae wire and the three other amplifiers. The
@@ -194,5 +195,5 @@ The trimstep bench in the same run gave 2.48 mV at ff and 27 C and 3.07 mV at ff
   is +/-5.3 mV.
 - At fs two samples stopped with "timestep too small" at the trim bench's 50 ps step.
 - The amplifiers' share of the read energy is above its target.
-- An earlier sae (a split of 100 to 150 mV at the worst corner) was not tried. The split on the
-  bitline at ss is 254 mV at sae, so one or two delay pairs could go.
+- sae now fires on about 157 mV of bitline split at ss (doc/notes/sae-timing.md); dl lags the
+  bitline through the 1u/1.2u mux, so dl carries only 34 mV to 38 mV at sae at ff and sf.

@@ -47,9 +47,9 @@ before the next firing.
 
 ### Fix
 
-saedrv sets sae with sdone, fire and w1 and holds it only while sdone stays high. The delay chain
-clears a few gate delays after the word line ends, so sae is high for about 2.4 ns at ss instead
-of 0.84 ns, and the kick comes about 7 ns before the next firing. In the trim testbench and the
+saedrv sets sae with its delay chain, fire and w1 and holds it until the chain clears after the
+word line ends (doc/notes/sae-timing.md), so sae is high for about 2.2 ns at ss instead of
+0.84 ns, and the kick comes about 7 ns before the next firing. In the trim testbench and the
 trim-mode macro deck (benches/blocks/macro_trim.sp) dl and dlb are back at their level before the
 next cycle starts.
 
@@ -62,3 +62,23 @@ sensitivity runs (doc/notes/sense-sizing.md) give 0.70 mV at the input a mV of d
 does not see. The residuals of 20 seeds at ss (1.3 mV one sigma) show that less than that stays
 in practice. A smaller device lowers this share with the square root of its area, at the cost of
 a slower read at ss.
+
+## Capacitors in place of the NMOS devices
+
+The 2u/2u devices return charge only once sae is a threshold above the input, so at ff, where
+`vcl` sits at 0.91 V, they returned almost none, and their threshold mismatch (about 2 mV one
+sigma at the input) stayed out of the trim. Each is now a MIM capacitor of the kit (cap_cmim,
+2.6 um by 2.6 um, about 10 fF) from sae to the input. Its charge does not depend on a threshold,
+and the kit gives a MIM of that area about 0.4% of mismatch, so the trim-mode and read offsets
+differ by no more than a few tenths of a millivolt from it.
+
+The size comes from the decision time of slice_read at ss (`signoff sim` of
+benches/blocks/slice.toml on copies of the cells, schematic):
+
+| Kickback device | Decision after sae, read of 1 | Decision, read of 0 | Split on dl at sae |
+|---|---|---|---|
+| 2u/2u NMOS | 0.46 ns | 0.43 ns | 176 mV |
+| MIM 2.2 um by 2.2 um | 0.52 ns | 0.48 ns | 169 mV |
+| MIM 2.6 um by 2.6 um | 0.41 ns | 0.37 ns | 164 mV |
+
+The capacitors also take less from the sae line than the NMOS gates did.
