@@ -19,8 +19,9 @@ vdl2 dlbc 0 pwl(0 {vdd} 10n {vdd} 210n -0.5)
 * read: two cells with the word line high and their bitlines held at the level of an unloaded
 * slice's vcl, one forced at q and one at qb, so both halves of a cell are drawn in every sample;
 * the copy holds the bitlines as precharge would, because the forced node draws far more than
-* the clamp's bleed
-xs3 bld blbd xs3.vcl xs3.vcl xs3.vcl xs3.vcl xs3.vcl xs3.vcl low low low low sl3 low low low low
+* the clamp's bleed; that slice keeps its precharge on, because with its mux off its columns
+* and dl would have no DC path, and fs seed 10 then took the DC sweep past 15 minutes
+xs3 bld blbd xs3.vcl xs3.vcl xs3.vcl xs3.vcl xs3.vcl xs3.vcl low low low low sl3 vdd low low low
 + low low low low low dld dlbd sod sobd vdd vdd 0 slice
 eread bitline 0 xs3.vcl 0 1
 xr1 bitline bitline vdd sl3 vdd 0 bitcell

@@ -275,3 +275,17 @@ were worked on. Each was reproduced with the amplifier or slice alone before the
        amplifier decides on floating inputs in reads and in trim mode alike
        (doc/notes/dl-precharge-decision.md).
      - ``trim`` bench at five corners.
+   * - G6
+     - The cell bench's read slice ran with its precharge off and its mux off, so its columns and
+       dl had no DC path once the kickback devices became capacitors. fs seed 10 took its DC
+       sweep past 15 minutes, and sf seeds 10 and 16 reported a write margin of -500 mV.
+     - Left the bitcell margin rows without a valid value.
+     - The read slice of benches/cell.sp keeps its precharge on; seed 9 at fs gave the same
+       figures as before, and the three seeds converge.
+     - ``cell`` bench at fs and sf, 20 seeds each.
+   * - G7
+     - sae from the third delay pair together with the held dl precharge read four bits wrong
+       in the wake benches at ss and sf.
+     - Broke wake_ss_errors and wake_sf_errors.
+     - saedrv takes sae from the sixth pair again (doc/notes/sae-timing.md).
+     - ``wake_ss`` and ``wake_sf`` benches.

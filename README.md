@@ -41,36 +41,42 @@ for each size beside the device.
 ## Results
 
 Every figure below is from the schematic (no layout is drawn yet), simulated by `.ci/run` in a
-clean clone of the commit "Unresolved-firing counts, bitcell margins under mismatch, wake benches
-from a settled standby" (the CI run: 5394 s on 8 cores, SIGNOFF OPEN). Worst is the worst corner
-of those listed.
+clean clone of the commit "Sense path: MIM kickback capacitors, dout latch two gates from the
+sense nodes, dl precharge held off in reads until sae falls, sae from the third delay pair, 1 pF
+vcl capacitor, trim bench operating point from .ic". That run was stopped after about 90 minutes,
+with every bench done but one cell-bench sample, because the wake benches at ss and sf had read
+four bits wrong. The commit after it takes saedrv back to sae from the sixth delay pair and keeps
+the cell bench's read slice precharged (doc/notes/sae-timing.md); its access time, split and
+energy are those of the earlier run (3.81 ns and 254 mV at ss, 3.19 pJ at tt) until the next
+sign-off run. Worst is the worst corner of those listed.
 
 | Figure | Limit | Worst | Corner of the worst | Corners run | Status |
 |---|---|---|---|---|---|
 | march bit errors, typical (function_typical) | 0 | 0 bits | tt | tt | met |
 | march bit errors (bit_errors) | 0 | 0 bits | all | tt ss ff sf fs | met on the schematic; the row asks for the extracted slice |
 | march and read firings unresolved when sae falls (march_unresolved, read_unresolved) | 0 | 0 | all | tt ss ff sf fs | met |
-| access time, clk pin to q (access_time) | at most 4.0 ns | 3.81 ns | ss | tt ss ff sf fs | met |
-| access time, stretch | at most 3.0 ns | 3.81 ns | ss | tt ss ff sf fs | missed (stretch) |
-| bitline split at sae (bitline_split) | at least 50 mV | 254 mV | ss | tt ss ff sf fs | met |
-| read energy (read_energy) | at most 2.5 pJ | 3.19 pJ | tt | tt | missed, pending |
-| residual offset after trim, 20 seeds (residual_offset) | at most 4 mV | 7.92 mV | ff | tt ss ff sf fs | missed, pending; 97 of 100 samples gave a value |
-| offset before trim, mid code, 20 seeds | reported | -6.7 to +30.2 mV | ff | tt ss ff sf fs | reported |
-| trim step at ff, 85 C (trim_step_ff, project row) | at most 3.2 mV | 3.07 mV | ff | ff | met |
-| input-referred noise, estimate (input_noise) | at most 0.8 mV rms | 0.189 mV rms | ss, 85 C | ss, 85 C | met, and the 0.5 mV stretch |
-| array standby current (standby_current) | at most 200 nA | 181.3 nA | ff | ff | met |
+| access time, clk pin to q (access_time) | at most 4.0 ns | 3.33 ns | ss | tt ss ff sf fs | met |
+| access time, stretch | at most 3.0 ns | 3.33 ns | ss | tt ss ff sf fs | missed (stretch) |
+| bitline split at sae (bitline_split) | at least 50 mV | 157 mV | ss | tt ss ff sf fs | met |
+| read energy (read_energy) | at most 2.5 pJ | 3.11 pJ | tt | tt | missed, pending |
+| residual offset after trim, 20 seeds (residual_offset) | at most 4 mV | 3.94 mV | sf | tt ss ff sf fs | met on the schematic; 100 of 100 samples gave a value |
+| offset before trim, mid code, 20 seeds | reported | -5.9 to +7.6 mV | ff | tt ss ff sf fs | reported |
+| trim step at ff, 85 C (trim_step_ff, project row) | at most 3.2 mV | 2.73 mV | ff | ff | met |
+| input-referred noise, estimate (input_noise) | at most 0.8 mV rms | 0.188 mV rms | ss, 85 C | ss, 85 C | met, and the 0.5 mV stretch |
+| array standby current (standby_current) | at most 200 nA | 180.5 nA | ff | ff | met |
 | start-up errors (startup) | 0 | 0 bits | all | tt ss ff sf fs | met |
-| wake from a settled standby (wake_*_errors) | 0 | 0 bits | all | ss sf fs ff | met |
-| bitcell read margin, mean less three sigma of 20 seeds (cell_read_margin) | at least 100 mV | 151.8 mV | fs | fs | met |
-| bitcell write margin, mean less three sigma of 20 seeds (cell_write_margin) | at least 50 mV | 87.0 mV | sf | sf | met |
+| wake from a settled standby (wake_*_errors) | 0 | 4 bits | ss, sf | ss sf fs ff | missed in that run; 0 at ss with saedrv taken back (`signoff sim` of wake_ss, schematic) |
+| bitcell read margin, mean less three sigma of 20 seeds (cell_read_margin) | at least 100 mV | 174.2 mV (19 seeds) | fs | fs | not judged in that run: fs seed 10 did not finish its DC sweep |
+| bitcell write margin, mean less three sigma of 20 seeds (cell_write_margin) | at least 50 mV | not valid | sf | sf | sf seeds 10 and 16 did not converge (-500 mV); with the read slice precharged they gave 121 and 146 mV |
 | model agreement, sequencer and flow rows | | not built | | | pending |
 
-Read figures a corner in the CI run: access 2.30 ns (tt), 3.81 ns (ss), 1.72 ns (ff), 2.92 ns
-(sf), 2.96 ns (fs); read energy 3.19 pJ at tt (2.36 to 4.32 pJ at the other corners, which have
-no limit). Worst residual a corner: ff 7.92, sf 5.58, fs 5.22, tt 4.73, ss 3.59 mV. sae is held
-until the sense-enable delay chain clears after the word line, 2.3 ns to 2.5 ns at ss, so a
-decision near the crossing resolves before the amplifier resets. The open items and their
-reasons are in `signoff/pending`.
+Read figures a corner in the CI run: access 2.04 ns (tt), 3.33 ns (ss), 1.51 ns (ff), 2.57 ns
+(sf), 2.60 ns (fs); read energy 3.11 pJ at tt (2.31 to 4.20 pJ at the other corners, which have
+no limit); split on dl at sae 31 mV (ff) to 58 mV (ss), because dl lags the bitline through the
+mux. Worst residual a corner: sf 3.94, fs 3.05, ss 2.20, ff 2.02, tt 1.65 mV; a read after q = 1
+and a read after q = 0 differ by at most 0.27 mV. sae is held until the sense-enable delay chain
+clears after the word line, 2.2 ns at ss, so a decision near the crossing resolves before the
+amplifier resets. The open items and their reasons are in `signoff/pending`.
 
 ## Ports
 

@@ -40,3 +40,12 @@ sign-off configuration whose bench sets the seed) gave:
 A first version released the dl precharge at sae in trim mode as well, so that trim-mode firings
 decided on floating inputs like reads. There dl floats without its bitline, and seed 6 then
 ended at -3.6 mV, so trim mode keeps the precharge.
+
+## Waveforms at ss
+
+slice_read at ss (1.08 V, 0 C, schematic, a copy of the deck that writes its nodes with wrdata)
+shows pcd falling one gate after pc, before the word line rises, and rising about 0.3 ns after
+sae falls. While sae falls, dl and dlb still float, so the kickback capacitors pull both down by
+about 0.2 V; the side that the cell had discharged touches -0.12 V before pcd returns it to `vcl`
+within about 2 ns. The bench's figures in that run: 0 read errors, decisions in 0.42 ns (read of
+1) and 0.37 ns (read of 0), dl within 0.03 mV of `vcl` at the next cycle.

@@ -1,5 +1,11 @@
 # Sense enable timing
 
+The tree keeps the earlier saedrv (sae from the sixth pair, held on sdone). The version described
+below, with sae from the third pair, was in the sign-off run of the commit "Sense path: MIM
+kickback capacitors, dout latch two gates from the sense nodes, dl precharge held off in reads
+until sae falls, sae from the third delay pair, 1 pF vcl capacitor, trim bench operating point
+from .ic", where the wake benches at ss and sf read four bits wrong (see the last section).
+
 saedrv (cells/saedrv.sp) times sae from wlon with NMOS-limited delay pairs whose stacks track the
 cell's read current. sae and the read word-line stop (san) now take the third pair (sready),
 where they took the sixth (sdone). The write stretch in ctrl still starts from sdone, after all
@@ -211,3 +217,22 @@ only before the change. The final version ran at ss in the read bench (landed ce
 tree), in ctrl_timing, in the trim step bench and at tt in the block-energy bench. The write at
 sf is checked only by the read bench's write of the opposite value before cycle 9, and by the
 write word line being no shorter than before.
+
+## Taken back
+
+In the sign-off run named above, wake_ss and wake_sf each read the four bits of one word wrong,
+firmly (so and sob a full supply apart), in one of the first reads after the wake. Runs of
+wake_ss at ss (schematic, copies of the configuration) with one change at a time:
+
+| saedrv | dl precharge | wake_ss errors |
+|---|---|---|
+| sae from the third pair | held off until sae falls (pcd) | 4 |
+| sae from the third pair | with pc, as before | 0 |
+| sae from the third pair | held off until so or sob falls | 4 |
+| sae from the sixth pair | held off until sae falls (pcd) | 0 |
+
+Only the pair fails. After the wake at ss `vcl` still stands about 67 mV above its awake level
+(doc/notes/vcl-restore-hot.md), which weakens the dl precharge, and with sae from the third pair
+the next read comes while dl is still short of `vcl`. This cause is inferred from those runs and
+the wake levels; its waveforms were not read. The held dl precharge decides the residual offset
+at ff (doc/notes/dl-precharge-decision.md), so saedrv went back to the sixth pair.

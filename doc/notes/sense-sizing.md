@@ -84,14 +84,13 @@ quarter, so node a of the unit was widened from 0.2u to 0.225u. The step at ff a
 
 ## Sense enable
 
-saedrv sets sae from the third of its delay pairs (sready), with fire and w1, and sae itself
-holds it until a release node (shold) falls, about 0.4 ns after the chain clears at ss. sae
-therefore ends after the word line, about 2.2 ns after it rose at ss, instead of a few gate
-delays after it rose (doc/notes/sae-timing.md). A decided StrongARM draws no current, so the
-longer sae costs only the kickback described in doc/notes/slice-sense-kickback.md, which is back
-within a few millivolts before the next cycle. Precharge returns while sae is still high. The
-decided outputs do not move, and dout sees the same set or reset input until sae falls, so q
-does not change.
+saedrv keeps the delay chain and san as they were for the word line and the write stretch, and
+holds sae in a complex gate that sdone, fire and w1 set and that sae itself holds while sdone
+stays high. sae therefore ends a few gate delays after the chain clears, after the word line,
+instead of a few gate delays after it rose. A decided StrongARM draws no current, so the longer
+sae costs only the kickback described in doc/notes/slice-sense-kickback.md, which is back within
+a few millivolts before the next cycle. An earlier sae from the third pair was tried and taken
+back (doc/notes/sae-timing.md).
 
 The trim bench fires the amplifier through saedrv, with ctrl's window flop, its word-line stop
 and its precharge and column-select gates, into the sae wire and the three other amplifiers. The
@@ -182,18 +181,41 @@ all five corners with the sizing above.
 
 The trimstep bench in the same run gave 2.48 mV at ff and 27 C and 3.07 mV at ff and 85 C.
 
+## Kickback capacitors, dout and the dl precharge
+
+Three faults outside the amplifier's sizing set most of the residual at ff in the run above. dout
+loaded so and sob according to the last q (doc/notes/dout-history-offset.md), the 2u/2u kickback
+devices carried offset that trim mode could not see (doc/notes/slice-sense-kickback.md), and the
+dl precharge came back while a read near its crossing was still deciding
+(doc/notes/dl-precharge-decision.md). With all three mended the step fell by about a third at
+every corner, so the trim units went from 0.225u to 0.26u to keep the range.
+
+The `.ci/run` of the commit "Sense path: MIM kickback capacitors, dout latch two gates from the
+sense nodes, dl precharge held off in reads until sae falls, sae from the third delay pair, 1 pF
+vcl capacitor, trim bench operating point from .ic" (schematic, seeds 1 to 20 at each corner):
+
+| Corner | Offset before trim (mid code) | Residual, worst of 20 | Seeds over 4 mV | Codes at an end | q = 1 and q = 0 apart, at most | Undecided firings |
+|---|---|---|---|---|---|---|
+| tt | -3.5 to +6.8 mV | 1.65 mV | 0 | 0 | 0.14 mV | 0 |
+| ss | -2.9 to +5.2 mV | 2.20 mV | 0 | 0 | 0.12 mV | 1 |
+| ff | -5.9 to +7.6 mV | 2.02 mV | 0 | 0 | 0.27 mV | 4 |
+| sf | -2.7 to +6.0 mV | 3.94 mV | 0 | 0 | 0.10 mV | 0 |
+| fs | -3.7 to +6.5 mV | 3.05 mV | 0 | 0 | 0.13 mV | 3 |
+
+All 100 samples gave a value. The undecided firings are read trials of the offset searches
+within a fraction of a millivolt of their crossing. The trimstep bench in the same run gave
+2.15 mV at ff and 27 C and 2.73 mV at ff and 85 C, with a systematic offset under 0.1 mV.
+
+The worst seed, sf seed 8, reads -0.14 mV at mid code but was trimmed to code 4, so trim mode
+and reads disagree by about four of its steps. Trim mode holds dl with the dl precharge through
+the firing, so the mismatch of those devices and of the kickback capacitors enters the two
+modes differently. This was not yet separated, and it leaves sf with 0.06 mV of margin.
+
 ## Open items
 
-- residual_offset is met at ss only. The seeds over 4 mV at tt, sf and fs are those whose offset
-  before trim lies beyond the range, and at ff those with a large history difference as well.
-- The offset before trim at ff is not yet at 3 mV one sigma. The pair alone gives about 3.5 mV
-  at ff in the slice, so the pair needs more area as well as the latch, and a smaller kickback
-  device lowers both its untrimmed share and the sae energy.
-- The step at ss is about 0.23 times the step at ff. A range that covers the largest offset of
-  the 20 seeds at ss (+10.2 mV at mid code) with 20% to spare needs about 1.6 mV at ss, which
-  would be about 7 mV at ff, far past the 3.2 mV that the residual at ff allows. The range at ss
-  is +/-5.3 mV.
-- At fs two samples stopped with "timestep too small" at the trim bench's 50 ps step.
+- sf seed 8 ends at 3.94 mV, because trim mode and reads differ for it by about four steps (see
+  above).
 - The amplifiers' share of the read energy is above its target.
-- sae now fires on about 157 mV of bitline split at ss (doc/notes/sae-timing.md); dl lags the
-  bitline through the 1u/1.2u mux, so dl carries only 34 mV to 38 mV at sae at ff and sf.
+- sae fires on about 254 mV of bitline split at ss. An earlier sae failed the wake together with
+  the held dl precharge (doc/notes/sae-timing.md), and dl lags the bitline through the 1u/1.2u
+  mux, so with the earlier sae dl carried only 31 mV to 39 mV at sae at ff and sf.

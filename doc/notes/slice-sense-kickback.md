@@ -47,9 +47,9 @@ before the next firing.
 
 ### Fix
 
-saedrv sets sae with its delay chain, fire and w1 and holds it until the chain clears after the
-word line ends (doc/notes/sae-timing.md), so sae is high for about 2.2 ns at ss instead of
-0.84 ns, and the kick comes about 7 ns before the next firing. In the trim testbench and the
+saedrv sets sae with sdone, fire and w1 and holds it only while sdone stays high. The delay chain
+clears a few gate delays after the word line ends, so sae is high for about 2.4 ns at ss instead
+of 0.84 ns, and the kick comes about 7 ns before the next firing. In the trim testbench and the
 trim-mode macro deck (benches/blocks/macro_trim.sp) dl and dlb are back at their level before the
 next cycle starts.
 
