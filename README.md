@@ -65,9 +65,9 @@ sign-off run. Worst is the worst corner of those listed.
 | input-referred noise, estimate (input_noise) | at most 0.8 mV rms | 0.188 mV rms | ss, 85 C | ss, 85 C | met, and the 0.5 mV stretch |
 | array standby current (standby_current) | at most 200 nA | 180.5 nA | ff | ff | met |
 | start-up errors (startup) | 0 | 0 bits | all | tt ss ff sf fs | met |
-| wake from a settled standby (wake_*_errors) | 0 | 4 bits | ss, sf | ss sf fs ff | missed in that run; 0 at ss with saedrv taken back (`signoff sim` of wake_ss, schematic) |
-| bitcell read margin, mean less three sigma of 20 seeds (cell_read_margin) | at least 100 mV | 174.2 mV (19 seeds) | fs | fs | not judged in that run: fs seed 10 did not finish its DC sweep |
-| bitcell write margin, mean less three sigma of 20 seeds (cell_write_margin) | at least 50 mV | not valid | sf | sf | sf seeds 10 and 16 did not converge (-500 mV); with the read slice precharged they gave 121 and 146 mV |
+| wake from a settled standby (wake_*_errors) | 0 | 4 bits | ss, sf | ss sf fs ff | missed in that run; 0 at ss, sf and ff with saedrv taken back (`signoff sim` of wake_ss, wake_sf and wake_ff, schematic), fs not rerun |
+| bitcell read margin, mean less three sigma of 20 seeds (cell_read_margin) | at least 100 mV | 177.5 mV | fs | fs | met; from `signoff sim signoff/renfold.toml cell --samples 20` on the commit after it (that run's fs seed 10 did not finish its DC sweep) |
+| bitcell write margin, mean less three sigma of 20 seeds (cell_write_margin) | at least 50 mV | 80.7 mV | sf | sf | met; from the same cell run on the commit after it (in that run sf seeds 10 and 16 did not converge) |
 | model agreement, sequencer and flow rows | | not built | | | pending |
 
 Read figures a corner in the CI run: access 2.04 ns (tt), 3.33 ns (ss), 1.51 ns (ff), 2.57 ns
