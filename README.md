@@ -46,9 +46,10 @@ sense nodes, dl precharge held off in reads until sae falls, sae from the third 
 vcl capacitor, trim bench operating point from .ic". That run was stopped after about 90 minutes,
 with every bench done but one cell-bench sample, because the wake benches at ss and sf had read
 four bits wrong. The commit after it takes saedrv back to sae from the sixth delay pair and keeps
-the cell bench's read slice precharged (doc/notes/sae-timing.md); its access time, split and
-energy are those of the earlier run (3.81 ns and 254 mV at ss, 3.19 pJ at tt) until the next
-sign-off run. Worst is the worst corner of those listed.
+the cell bench's read slice precharged (doc/notes/sae-timing.md). On that commit the read bench
+at ss gave 3.80 ns and a 242 mV split with no read error or unresolved firing (`signoff sim
+signoff/renfold.toml read --corner ss`, schematic), and the read energy is about that of the
+earlier run (3.19 pJ at tt) until the next sign-off run. Worst is the worst corner of those listed.
 
 | Figure | Limit | Worst | Corner of the worst | Corners run | Status |
 |---|---|---|---|---|---|
