@@ -177,10 +177,10 @@ against the netlists before it was kept.
      - Blocks residual_offset.
      - Latch NMOS 4u/0.52u sized from the measured sensitivities, trim units widened for a
        3.1 mV step at ff and 85 C, the half-step unit made exactly half a step
-       (doc/notes/sense-sizing.md). ff still misses: the pair and the kickback devices leave
-       about 4 mV one sigma there.
-     - ``trim`` and ``trimstep`` benches at five corners, the ``residual_offset`` row (pending
-       at ff).
+       (doc/notes/sense-sizing.md). With the later fixes G1, G2 and G5 every one of the 100
+       samples was within the row in the clean-clone sign-off run of the commit "Sense path:
+       MIM kickback capacitors, ...": worst 3.94 mV at sf, 2.02 mV at ff.
+     - ``trim`` and ``trimstep`` benches at five corners, the ``residual_offset`` row.
    * - F3
      - Read energy was 3.52 pJ at tt, most of it in the clock, the flip-flops and the pc
        drivers rather than the bitlines.
@@ -188,7 +188,8 @@ against the netlists before it was kept.
      - A breakdown by block from separate supplies; data flip-flops and the standby and trim
        registers clocked through kit clock gates only when they change; pc driver sized for
        the 0.3 pC the line takes; write-stretch delays gated by the write flag; minimum
-       equalizers. 3.19 pJ, still over the limit (doc/notes/read-energy.md).
+       equalizers. 3.13 pJ, still over the limit after three recorded attempts
+       (doc/notes/read-energy.md).
      - ``benches/blocks/energy_read.sp``, the ``read_energy`` row (pending).
    * - F4
      - In standby the write drivers' 2u pull-downs leaked from dl at ``vcl``, and the cells
@@ -289,3 +290,14 @@ were worked on. Each was reproduced with the amplifier or slice alone before the
      - Broke wake_ss_errors and wake_sf_errors.
      - saedrv takes sae from the sixth pair again (doc/notes/sae-timing.md).
      - ``wake_ss`` and ``wake_sf`` benches.
+   * - G8
+     - The first drawing of the amplifier, extracted into the slice, cut the trim step at ff
+       from 2.45 mV to 1.37 mV and gave -1.6 mV of systematic offset at 27 C and -2.9 mV at
+       85 C, because x1 and x2 carry about 14 fF of wire each and coupled unequally to the
+       tail (2.79 fF against 1.46 fF), and dl and dlb coupled unequally to pc, pcd, vcl and
+       trim by up to 2.3 fF.
+     - Blocks the extracted slice in the macro benches (residual_offset range at ss).
+     - The pair's drain lines and the dl and dlb routes are mirrored (tail and switching-line
+       differences now under 0.05 fF). The x1 and x2 wire and the input crossings of the latch
+       gates remain, and the macro benches keep the schematic slice (doc/notes/slice-layout.md).
+     - trimstep runs with build copies of the extraction at ff; ``signoff/slice.toml``.

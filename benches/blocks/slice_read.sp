@@ -1,5 +1,8 @@
 Slice read of a 1 on column 0 and a 0 on column 1
 
+* cells of the four columns from their schematic, which has no layout
+.include cells/bitcell.sp
+
 * supplies
 vdd vdd 0 {vdd}
 vdda vdda 0 {vdd}

@@ -1,0 +1,461 @@
+# StrongARM sense amplifier layout
+
+# Work in um about the symmetry axis x = 0, with y growing from the bottom vss rail
+set out_dir build/layout
+file mkdir $out_dir
+puts "sa: drawing devices"
+
+# Define paint procedures
+proc um {value} {
+    return [format %.3fum $value]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc hline {layer x1 x2 y width} {
+    set half [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+proc vline {layer x y1 y2 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+proc via {level x y} {
+    set lower [lindex {m1 m2 m3 m4} [expr {$level - 1}]]
+    set upper [lindex {m2 m3 m4 m5} [expr {$level - 1}]]
+    rect $lower [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect $upper [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect via$level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc stack {from to x y} {
+    for {set level $from} {$level <= $to} {incr level} {
+        via $level $x $y
+        if {$level < $to} {
+            rect m[expr {$level + 1}] [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        }
+    }
+}
+
+proc poly_contact {x y} {
+    rect poly [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect pc [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
+}
+
+proc tap_rail {kind x1 x2 y} {
+    if {$kind eq "vss"} {
+        set implant psd
+        set cut psc
+    } else {
+        set implant nsd
+        set cut nsc
+    }
+    rect $implant [expr {$x1 - 0.07}] [expr {$y - 0.15}] [expr {$x2 + 0.07}] [expr {$y + 0.15}]
+    rect $cut $x1 [expr {$y - 0.08}] $x2 [expr {$y + 0.08}]
+    hline m1 $x1 $x2 $y 0.4
+}
+
+proc port_label {name layer x y index} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    label $name c $layer
+    select area label
+    port make $index
+    select clear
+}
+
+# Draw one device of each size in its own cell
+proc make_device {name type params} {
+    load $name -silent
+    box values 0 0 0 0
+    set base {doports 0 viasrc 0 viadrn 0 viagate 0}
+    sg13g2::sg13_lv_${type}_draw [dict merge [sg13g2::sg13_lv_${type}_defaults] $base $params]
+}
+
+make_device sa_pair    nmos {w 2 l 0.5 nf 2 topc 1 botc 1}
+make_device sa_tail    nmos {w 2 l 0.13 nf 2 topc 1 botc 1}
+make_device sa_latchn  nmos {w 2 l 0.52 nf 2 topc 1 botc 1}
+make_device sa_latchp  pmos {w 1 l 0.26 nf 1 topc 1 botc 1}
+make_device sa_reset   pmos {w 0.5 l 0.13 nf 1 topc 1 botc 1}
+make_device sa_invp    pmos {w 0.3 l 0.13 nf 1 topc 0 botc 0}
+make_device sa_invn    nmos {w 0.15 l 0.13 nf 1 topc 0 botc 0}
+make_device sa_unit26  pmos {w 0.26 l 0.13 nf 2 topc 0 botc 0}
+make_device sa_unit15  pmos {w 0.15 l 0.13 nf 2 topc 0 botc 0}
+make_device sa_hold    pmos {w 0.15 l 0.13 nf 1 topc 0 botc 1}
+
+load sa_cap -silent
+box values 0 0 0 0
+sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] {w 2.6 l 2.6 doports 0}]
+
+load sa_tree -silent
+select top cell
+
+proc place {cell x y {orient ""}} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    if {$orient eq ""} {
+        getcell $cell child 0 0
+    } else {
+        getcell $cell $orient child 0 0
+    }
+}
+
+# Set the floorplan
+set half_width 9.55
+set rail_end 9.0
+set bus_nets {tc3 tc3b tc2 tc2b tc1 tc1b tc0 tc0b trim trimb vdd}
+proc bus_x {net} {
+    global bus_nets
+    return [expr {3.3 + 0.55 * [lsearch $bus_nets $net]}]
+}
+proc channel_y {net} {
+    global bus_nets
+    return [expr {4.6 + 0.55 * [lsearch $bus_nets $net]}]
+}
+
+set y_vss0 0.0
+set y_inv_n 1.0
+set y_inv_p 2.6
+set y_vdd0 3.6
+set y_vdd1 10.3
+
+# Trim groups from the bottom: name, width, units, left gate, right gate
+set groups {
+    {ta 0.26 1 vdd trimb}
+    {0a 0.26 1 tc0b tc0}
+    {0b 0.15 1 tc0 tc0b}
+    {1a 0.26 2 tc1b tc1}
+    {1b 0.15 2 tc1 tc1b}
+    {2a 0.26 4 tc2b tc2}
+    {2b 0.15 4 tc2 tc2b}
+    {3a 0.26 8 tc3b tc3}
+    {3b 0.15 8 tc3 tc3b}
+    {tb 0.15 1 trimb vdd}
+}
+set unit_pitch 0.56
+set group_gap 1.12
+set y_first_unit 12.4
+
+# Place the inverters for the code bits and trim
+puts "sa: inverters"
+set inverters {{tc3 tc3b} {tc2 tc2b} {tc1 tc1b} {tc0 tc0b} {trim trimb}}
+set x_inv -2.4
+foreach pair $inverters {
+    lassign $pair in_net out_net
+    set x $x_inv
+    place sa_invn $x $y_inv_n
+    place sa_invp $x $y_inv_p
+    vline poly $x $y_inv_n $y_inv_p 0.13
+    rect poly [expr {$x - 0.065}] 1.65 [expr {$x + 0.5}] 1.95
+    poly_contact [expr {$x + 0.35}] 1.8
+    via 1 [expr {$x + 0.35}] 1.8
+    rect m1 [expr {$x - 0.4}] [expr {$y_inv_n - 0.15}] [expr {$x - 0.17}] [expr {$y_inv_p + 0.15}]
+    via 1 [expr {$x - 0.285}] 1.8
+    rect m1 [expr {$x + 0.17}] $y_vss0 [expr {$x + 0.4}] [expr {$y_inv_n + 0.08}]
+    rect m1 [expr {$x + 0.14}] [expr {$y_inv_p - 0.08}] [expr {$x + 0.37}] $y_vdd0
+    vline m2 [expr {$x + 0.35}] 1.65 [expr {[channel_y $in_net] + 0.15}] 0.3
+    via 2 [expr {$x + 0.35}] [channel_y $in_net]
+    vline m2 [expr {$x - 0.285}] 1.65 [expr {[channel_y $out_net] + 0.15}] 0.3
+    via 2 [expr {$x - 0.285}] [channel_y $out_net]
+    set x_inv [expr {$x_inv + 1.2}]
+}
+rect nwell -$half_width 1.9 $half_width 4.1
+tap_rail vss -$half_width $half_width $y_vss0
+tap_rail vdd -$rail_end $rail_end $y_vdd0
+
+# Place the trim units
+# Each unit pair is one two-gate strip across the axis, so the x1 switch on the left
+# mirrors the x2 switch on the right and the floating unit node sits on the axis.
+puts "sa: trim units"
+set contact_rows {}
+set y $y_first_unit
+set first_group 1
+foreach group $groups {
+    lassign $group name width count left_net right_net
+    if {!$first_group} {
+        set y [expr {$y + $group_gap}]
+    }
+    set first_group 0
+    set y_start $y
+    set cell [expr {$width > 0.2 ? "sa_unit26" : "sa_unit15"}]
+    for {set i 0} {$i < $count} {incr i} {
+        if {$i > 0} {
+            set y [expr {$y + $unit_pitch}]
+        }
+        place $cell 0 $y
+        # Widen the floating unit node contact to the metal1 minimum area
+        rect m1 -0.15 [expr {$y - 0.17}] 0.15 [expr {$y + 0.17}]
+        via 1 -0.57 $y
+        via 1 0.57 $y
+        set unit_y($name) $y
+    }
+    set y_end $y
+    set y_gate [expr {$y_start - 0.45}]
+    foreach side {-1 1} net [list $left_net $right_net] {
+        set x [expr {$side * 0.285}]
+        poly_contact $x $y_gate
+        vline poly $x $y_gate [expr {$y_end + 0.255}] 0.13
+        lappend contact_rows [list $side $net $y_gate 0.155]
+    }
+}
+set y_top_unit $y_end
+vline m2 -0.57 [expr {$y_first_unit - 0.15}] [expr {$y_top_unit + 0.15}] 0.3
+vline m2 0.57 [expr {$y_first_unit - 0.15}] [expr {$y_top_unit + 0.15}] 0.3
+
+# Hold the half-step nodes at vdd while trim is low
+set y_hold_low [expr {$y_first_unit - 1.1}]
+set y_hold_high [expr {$y_top_unit + 1.1}]
+set y_vdd2 [expr {$y_hold_high + 1.0}]
+place sa_hold 0 [expr {$y_hold_low - 0.135}]
+place sa_hold 0 [expr {$y_hold_high + 0.135}] v
+lappend contact_rows [list -1 trim [expr {$y_hold_low - 0.37}] -0.13]
+lappend contact_rows [list -1 trim [expr {$y_hold_high + 0.37}] -0.13]
+foreach y_hold [list $y_hold_low $y_hold_high] y_unit [list $unit_y(ta) $unit_y(tb)] \
+        y_rail [list $y_vdd1 $y_vdd2] direction {1 -1} {
+    set y_via [expr {$y_hold + 0.1 * $direction}]
+    via 1 -0.255 $y_via
+    hline m2 -0.405 0.1 $y_via 0.3
+    vline m2 0 $y_via $y_unit 0.2
+    via 1 0 $y_unit
+    rect m1 0.125 [expr {$y_hold - 0.08}] 0.8 [expr {$y_hold + 0.08}]
+    vline m1 0.7 $y_hold $y_rail 0.2
+}
+
+# Route gate rows to the side buses
+foreach row $contact_rows {
+    lassign $row side net y x_inner
+    set x_bus [expr {$side * [bus_x $net]}]
+    hline m1 [expr {$x_bus + 0.15 * $side}] [expr {$side * $x_inner}] $y 0.2
+    via 1 $x_bus $y
+    set key $side,$net
+    if {![info exists bus_top($key)] || $bus_top($key) < $y} {
+        set bus_top($key) $y
+    }
+}
+
+# Join each bus pair through its channel line
+foreach net [lrange $bus_nets 0 end-1] {
+    set y_line [channel_y $net]
+    set x [bus_x $net]
+    hline m3 [expr {-$x - 0.15}] [expr {$x + 0.15}] $y_line 0.3
+    foreach side {-1 1} {
+        if {[info exists bus_top($side,$net)]} {
+            vline m2 [expr {$side * $x}] [expr {$y_line - 0.15}] [expr {$bus_top($side,$net) + 0.15}] 0.3
+            via 2 [expr {$side * $x}] $y_line
+        }
+    }
+}
+
+# Tie the vdd rails together on both sides
+foreach side {-1 1} {
+    set x [expr {$side * [bus_x vdd]}]
+    vline m2 $x [expr {$y_vdd0 - 0.15}] [expr {$y_vdd2 + 0.15}] 0.3
+    foreach y [list $y_vdd0 $y_vdd1 $y_vdd2] {
+        via 1 $x $y
+    }
+}
+tap_rail vdd -$rail_end $rail_end $y_vdd1
+tap_rail vdd -$rail_end $rail_end $y_vdd2
+
+# Place the reset and latch PMOS
+puts "sa: latch"
+set y_lp [expr {$y_vdd2 + 1.5}]
+set y_sae [expr {$y_lp + 0.7}]
+set y_nwell_top [expr {$y_lp + 1.2}]
+rect nwell -$half_width [expr {$y_vdd1 - 0.4}] $half_width $y_nwell_top
+set y_vss1 [expr {$y_lp + 2.0}]
+set y_ln [expr {$y_vss1 + 2.0}]
+foreach side {-1 1} {
+    set s $side
+    place sa_reset [expr {$s * 1.6}] $y_lp
+    place sa_reset [expr {$s * 2.9}] $y_lp
+    place sa_latchp [expr {$s * 4.3}] $y_lp
+    # Grow the unused gate contacts to the metal1 minimum area
+    foreach x_gate {1.6 2.9} {
+        rect m1 [expr {$s * $x_gate - 0.13}] [expr {$y_lp - 0.85}] [expr {$s * $x_gate + 0.13}] [expr {$y_lp - 0.39}]
+    }
+    rect m1 [expr {$s * 4.3 - 0.13}] [expr {$y_lp - 1.05}] [expr {$s * 4.3 + 0.13}] [expr {$y_lp - 0.64}]
+    foreach x_vdd {1.855 2.645 4.62} {
+        via 1 [expr {$s * $x_vdd}] $y_lp
+        vline m2 [expr {$s * $x_vdd}] $y_vdd2 $y_lp 0.3
+        via 1 [expr {$s * $x_vdd}] $y_vdd2
+    }
+    # Connect the x node reset drain
+    via 1 [expr {$s * 1.345}] $y_lp
+    hline m2 [expr {$s * 1.345}] [expr {$s * 0.57}] $y_lp 0.3
+    via 2 [expr {$s * 0.57}] $y_lp
+    # Join the output drains
+    via 1 [expr {$s * 3.155}] $y_lp
+    via 1 [expr {$s * 3.98}] $y_lp
+    hline m2 [expr {$s * 3.155}] [expr {$s * 3.98}] $y_lp 0.3
+    via 2 [expr {$s * 3.55}] $y_lp
+    # Tie the reset gates to sae
+    foreach x_gate {1.6 2.9} {
+        vline m1 [expr {$s * $x_gate}] [expr {$y_lp + 0.39}] [expr {$y_sae + 0.15}] 0.3
+        via 1 [expr {$s * $x_gate}] $y_sae
+    }
+    # Place the latch NMOS
+    place sa_latchn [expr {$s * 2.4}] $y_ln
+    foreach x_source {3.3 1.5} {
+        via 1 [expr {$s * $x_source}] [expr {$y_ln - 0.5}]
+    }
+    hline m2 [expr {$s * 3.45}] [expr {$s * 0.42}] [expr {$y_ln - 0.5}] 0.3
+    via 2 [expr {$s * 0.57}] [expr {$y_ln - 0.5}]
+    via 1 [expr {$s * 2.4}] [expr {$y_ln + 0.5}]
+    hline m2 [expr {$s * 2.25}] [expr {$s * 3.7}] [expr {$y_ln + 0.5}] 0.3
+    via 2 [expr {$s * 3.55}] [expr {$y_ln + 0.5}]
+    # Cross the latch gates to the opposite output on metal4
+    # Take the gate via outside the source column, which is too close on the bar itself.
+    set y_bar [expr {$y_ln - 1.22}]
+    hline m1 [expr {$s * 3.95}] [expr {$s * 1.72}] $y_bar 0.2
+    hline m1 [expr {$s * 3.08}] [expr {$s * 1.72}] [expr {$y_ln + 1.22}] 0.2
+    via 1 [expr {$s * 3.8}] $y_bar
+    vline m1 [expr {$s * 4.3}] [expr {$y_lp + 0.64}] [expr {$y_lp + 1.15}] 0.3
+    via 1 [expr {$s * 4.3}] [expr {$y_lp + 1.0}]
+    vline m2 [expr {$s * 4.3}] [expr {$y_lp + 0.85}] [expr {$y_bar + 0.15}] 0.3
+    hline m2 [expr {$s * 4.45}] [expr {$s * 3.65}] $y_bar 0.3
+    set y_cross [expr {$side < 0 ? $y_vss1 - 0.4 : $y_vss1 + 0.2}]
+    stack 2 3 [expr {$s * 4.3}] $y_cross
+    hline m4 [expr {$s * 4.45}] [expr {-$s * 3.7}] $y_cross 0.3
+    via 3 [expr {-$s * 3.55}] $y_cross
+}
+hline m2 -3.05 3.05 $y_sae 0.3
+via 2 0 $y_sae
+tap_rail vss -$half_width $half_width $y_vss1
+
+# Place the input pair
+# Two rows of two-finger units, ABBA below and BAAB above, give one common centroid
+# for inp and inn in both directions, so gradients across the block cancel.
+# The upper row is drawn as the mirror of the lower one about the gate lines, with the tail
+# line outermost, so x1 and x2 and also inp and inn see the same neighbours over both rows.
+puts "sa: input pair"
+set y_row1 [expr {$y_ln + 3.1}]
+set y_row2 [expr {$y_row1 + 4.12}]
+set y_gate_mid [expr {($y_row1 + $y_row2) / 2.0}]
+set y_inp_line [expr {$y_gate_mid - 0.275}]
+set y_inn_line [expr {$y_gate_mid + 0.275}]
+set units {-2.64 -0.88 0.88 2.64}
+set rows [list [list $y_row1 {A B B A} 1] [list $y_row2 {B A A B} -1]]
+foreach row $rows {
+    lassign $row y_row order facing
+    set y_near $y_row
+    set y_far [expr {$y_row + 0.52 * $facing}]
+    set y_tail_line [expr {$y_row - 0.52 * $facing}]
+    foreach x_unit $units side $order {
+        place sa_pair $x_unit $y_row
+        set sign [expr {$x_unit < 0 ? -1 : 1}]
+        set y_bar [expr {$y_row + 1.22 * $facing}]
+        hline m1 [expr {$x_unit - 0.67}] [expr {$x_unit + 0.67}] $y_bar 0.2
+        # Bridge the unused gate contacts too, for the metal1 minimum area
+        hline m1 [expr {$x_unit - 0.67}] [expr {$x_unit + 0.67}] [expr {$y_row - 1.22 * $facing}] 0.2
+        set x_tap [expr {$x_unit - 0.3 * $sign * $facing}]
+        set y_line [expr {$side eq "A" ? $y_inp_line : $y_inn_line}]
+        vline m1 $x_tap $y_bar $y_line 0.2
+        via 1 $x_tap $y_line
+        via 1 $x_unit [expr {abs($x_unit) > 2.0 ? $y_near : $y_far}]
+    }
+    foreach x_tail {-3.52 -1.76 0 1.76 3.52} {
+        via 1 $x_tail $y_tail_line
+    }
+    hline m2 -4.1 4.1 $y_tail_line 0.3
+    # Join the outer drains on the line beside the tail and the inner ones on the far line
+    hline m2 -2.79 2.79 $y_near 0.3
+    hline m2 -1.03 1.03 $y_far 0.3
+    if {[lindex $order 0] eq "A"} {
+        via 2 -0.57 $y_near
+        via 2 0.57 $y_far
+    } else {
+        via 2 -0.57 $y_far
+        via 2 0.57 $y_near
+    }
+}
+hline m2 -3.09 3.09 $y_inp_line 0.3
+hline m2 -3.09 3.09 $y_inn_line 0.3
+via 2 -2.9 $y_inp_line
+via 2 2.9 $y_inn_line
+
+# Place the tail
+set y_tail [expr {$y_row2 + 3.08}]
+set y_vss2 [expr {$y_tail + 1.8}]
+place sa_tail 0 $y_tail
+via 1 -0.51 [expr {$y_tail - 0.5}]
+via 1 0.51 [expr {$y_tail - 0.5}]
+hline m2 -4.1 4.1 [expr {$y_tail - 0.5}] 0.3
+foreach side {-1 1} {
+    vline m2 [expr {$side * 3.95}] [expr {$y_row1 - 0.67}] [expr {$y_tail - 0.35}] 0.3
+}
+set y_bar [expr {$y_tail - 1.22}]
+hline m1 -1.15 0.385 $y_bar 0.2
+hline m1 -0.385 0.385 [expr {$y_tail + 1.22}] 0.2
+via 1 -1.0 $y_bar
+hline m2 -1.15 0.15 $y_bar 0.3
+via 2 0 $y_bar
+via 1 0 [expr {$y_tail + 0.5}]
+vline m2 0 [expr {$y_tail + 0.5}] $y_vss2 0.3
+via 1 0 $y_vss2
+tap_rail vss -$half_width $half_width $y_vss2
+
+# Tie the vss rails together on both sides
+foreach side {-1 1} {
+    set x [expr {$side * 9.4}]
+    vline m2 $x [expr {$y_vss0 - 0.15}] [expr {$y_vss2 + 0.15}] 0.3
+    foreach y [list $y_vss0 $y_vss1 $y_vss2] {
+        via 1 $x $y
+    }
+}
+
+# Place the kickback capacitors with the inputs on the top plates
+puts "sa: capacitors"
+set y_cap [expr {$y_vss2 + 3.0}]
+set y_top [expr {$y_cap + 3.85}]
+place sa_cap -2.9 $y_cap
+place sa_cap 2.9 $y_cap
+rect m5 -1.1 [expr {$y_cap - 0.5}] 1.1 [expr {$y_cap + 0.5}]
+stack 3 4 0 $y_cap
+foreach side {-1 1} {
+    set x [expr {$side * 2.9}]
+    rect m6 [expr {$x - 0.82}] $y_cap [expr {$x + 0.82}] $y_top
+    rect via5 [expr {$x - 0.31}] [expr {$y_cap + 2.89}] [expr {$x + 0.31}] [expr {$y_cap + 3.51}]
+    stack 3 4 $x [expr {$y_cap + 3.2}]
+}
+
+# Run the vertical trunks on metal3
+vline m3 -0.57 $y_top_unit $y_row2 0.3
+vline m3 0.57 $y_top_unit $y_row2 0.3
+via 2 -0.57 $y_top_unit
+via 2 0.57 $y_top_unit
+vline m3 0 $y_sae $y_top 0.3
+vline m3 -3.55 $y_lp $y_top 0.3
+vline m3 3.55 $y_lp $y_top 0.3
+vline m3 -2.9 $y_inp_line $y_top 0.3
+vline m3 2.9 $y_inn_line $y_top 0.3
+
+# Label the ports
+set y_pin [expr {$y_top - 0.15}]
+port_label inp m3 -2.9 $y_pin 1
+port_label inn m3 2.9 $y_pin 2
+port_label sae m3 0 $y_pin 3
+port_label trim m3 [expr {0.275 - [bus_x trim]}] [channel_y trim] 4
+port_label tc3 m3 [expr {0.275 - [bus_x tc3]}] [channel_y tc3] 5
+port_label tc2 m3 [expr {0.275 - [bus_x tc2]}] [channel_y tc2] 6
+port_label tc1 m3 [expr {0.275 - [bus_x tc1]}] [channel_y tc1] 7
+port_label tc0 m3 [expr {0.275 - [bus_x tc0]}] [channel_y tc0] 8
+port_label so m3 3.55 $y_pin 9
+port_label sob m3 -3.55 $y_pin 10
+port_label vdd m1 -6.0 [expr {$y_vdd2 + 0.15}] 11
+port_label vss m1 -6.0 [expr {$y_vss0 - 0.15}] 12
+
+# Flatten and write the cell
+puts "sa: writing $out_dir/sa.mag"
+select top cell
+flatten sa
+load sa
+select top cell
+puts "sa: size [box width] x [box height] um"
+save $out_dir/sa
+quit -noprompt

@@ -40,7 +40,7 @@ for each size beside the device.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), simulated by `.ci/run` in a
+Every figure below is from the schematic of the macro, simulated by `.ci/run` in a
 clean clone of the commit "Sense path: MIM kickback capacitors, dout latch two gates from the
 sense nodes, dl precharge held off in reads until sae falls, sae from the third delay pair, 1 pF
 vcl capacitor, trim bench operating point from .ic". That run was stopped after about 90 minutes,
@@ -49,7 +49,9 @@ four bits wrong. The commit after it takes saedrv back to sae from the sixth del
 the cell bench's read slice precharged (doc/notes/sae-timing.md). On that commit the read bench
 at ss gave 3.80 ns and a 242 mV split with no read error or unresolved firing (`signoff sim
 signoff/renfold.toml read --corner ss`, schematic), and the read energy is about that of the
-earlier run (3.19 pJ at tt) until the next sign-off run. Worst is the worst corner of those listed.
+earlier run (3.19 pJ at tt) until the next sign-off run. The clean-clone `.ci/run` of the commit
+"README: read at ss on the commit with saedrv taken back" passed in 4568 s. Worst is the worst
+corner of those listed.
 
 | Figure | Limit | Worst | Corner of the worst | Corners run | Status |
 |---|---|---|---|---|---|
@@ -59,7 +61,7 @@ earlier run (3.19 pJ at tt) until the next sign-off run. Worst is the worst corn
 | access time, clk pin to q (access_time) | at most 4.0 ns | 3.33 ns | ss | tt ss ff sf fs | met |
 | access time, stretch | at most 3.0 ns | 3.33 ns | ss | tt ss ff sf fs | missed (stretch) |
 | bitline split at sae (bitline_split) | at least 50 mV | 157 mV | ss | tt ss ff sf fs | met |
-| read energy (read_energy) | at most 2.5 pJ | 3.11 pJ | tt | tt | missed, pending |
+| read energy (read_energy) | at most 2.5 pJ | 3.13 pJ | tt | tt | missed after three recorded attempts, pending (doc/notes/read-energy.md; block-energy bench on the final tree) |
 | residual offset after trim, 20 seeds (residual_offset) | at most 4 mV | 3.94 mV | sf | tt ss ff sf fs | met on the schematic; 100 of 100 samples gave a value |
 | offset before trim, mid code, 20 seeds | reported | -5.9 to +7.6 mV | ff | tt ss ff sf fs | reported |
 | trim step at ff, 85 C (trim_step_ff, project row) | at most 3.2 mV | 2.73 mV | ff | ff | met |
@@ -70,6 +72,9 @@ earlier run (3.19 pJ at tt) until the next sign-off run. Worst is the worst corn
 | bitcell read margin, mean less three sigma of 20 seeds (cell_read_margin) | at least 100 mV | 177.5 mV | fs | fs | met; from `signoff sim signoff/renfold.toml cell --samples 20` on the commit after it (that run's fs seed 10 did not finish its DC sweep) |
 | bitcell write margin, mean less three sigma of 20 seeds (cell_write_margin) | at least 50 mV | 80.7 mV | sf | sf | met; from the same cell run on the commit after it (in that run sf seeds 10 and 16 did not converge) |
 | model agreement, sequencer and flow rows | | not built | | | pending |
+| drawn slice, DRC and LVS (signoff/slice.toml) | 0 errors, match | 0 errors, 143 devices and 29 ports match | | | met; the macro benches still use the schematic slice (doc/notes/slice-layout.md) |
+| slice_dl_split, extracted slice alone (project row) | at least 50 mV | 84 mV | ss | tt ss ff sf fs | met (`signoff run signoff/slice.toml`, extracted) |
+| 64-word march (`make march64`) | 0 | 0 bits, 0 unresolved | | ss ff | met on the schematic; tt not run |
 
 Read figures a corner in the CI run: access 2.04 ns (tt), 3.33 ns (ss), 1.51 ns (ff), 2.57 ns
 (sf), 2.60 ns (fs); read energy 3.11 pJ at tt (2.31 to 4.20 pJ at the other corners, which have
@@ -104,7 +109,7 @@ start with at least two cycles of men = 0.
 ## Set-up and use
 
 The project needs `signoff`, the sign-off command of this workplace, with ngspice 45 and the
-IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off; a
+IHP SG13G2 kit under `$PDK_ROOT`, and Magic, netgen and KLayout for the drawn slice. Only a run whose last line is SIGNOFF PASS is signed off; a
 run that ends SIGNOFF OPEN has every failure on the pending list, `signoff/pending`.
 
 On a fresh machine, one command sets up and runs the main job, the march of the whole macro at
@@ -116,7 +121,8 @@ and one command sets up and runs the tests:
 
     make setup test
 
-Other targets: `make bench BENCH=read CORNER=ss` runs one bench at one corner, `make signoff`
+Other targets: `make layout` draws the slice into build/layout/, `make layout-png` renews
+doc/slice-layout.png from its extraction, `make bench BENCH=read CORNER=ss` runs one bench at one corner, `make signoff`
 runs the whole sign-off (well over an hour on 8 cores), and `make pending` prints the open items.
 `.ci/run` installs what it uses, runs the tests and then `signoff run` on each configuration in
 `signoff/`, and prints the pending list and its own wall time.
@@ -148,7 +154,8 @@ configurations (`signoff sim benches/blocks/slice.toml slice_read --corner tt`).
 |---|---|
 | cells/ | one block a file: bitcell, row16, array, rowdec, coldec, wdrv, clamp, pcol, mux4, sa, slice, ctrl with its sense-enable generator saedrv, dout, and the top `sram64x4` |
 | benches/ | the macro and slice benches that signoff runs, and `blocks/` |
-| tools/ | trim search, trim bench driver, noise integrator, bench generators, a numpy waveform plotter (`wave_png.py`) for looking at `wrdata` files |
+| layout/ | Magic Tcl scripts of the sense amplifier (sa.tcl) and the read slice (slice.tcl) |
+| tools/ | layout picture (`layout_png.py`), trim search, trim bench driver, noise integrator, bench generators, a numpy waveform plotter (`wave_png.py`) for looking at `wrdata` files |
 | tests/ | pytest tests of the measurement code |
-| doc/ | design review, design notes |
-| signoff/ | renfold.toml, the locked limits renfold.limits.toml, pending |
+| doc/ | design review, design notes, the slice's layout picture (slice-layout.png, made by `make layout-png`) |
+| signoff/ | renfold.toml, the locked limits renfold.limits.toml, slice.toml (the drawn slice), pending |

@@ -144,6 +144,33 @@ falling after sae, because the word line falls about 0.28 ns after sae and the k
 pull dl and the selected bitlines down by up to 0.18 V when sae rises. dout takes 0.17 pJ, mostly
 q and its load switching on all four bits.
 
+## Attempts at the limit
+
+Three changes were measured against the limit, each on a copy of the cells at tt (schematic,
+block-energy read bench).
+
+| Attempt | Change | Read energy | Outcome |
+|---|---|---|---|
+| 1 | ctrl, pc driver, equalizers and write-stretch gating (table above) | 3.52 to 2.89 pJ with the other cells landed | landed; the sense amplifier's later sizing brought the read back to 3.19 pJ |
+| 2 | sae and the read word-line stop from the third delay pair (doc/notes/sae-timing.md) | 3.11 pJ | taken back, because the wake at ss and sf read four bits wrong |
+| 3a | bleed 0.15u/18u in place of 0.15u/6u, about 1 uA in place of 3 uA | 3.037 pJ from 3.128 pJ | not landed: vcl rises with the smaller bleed, and the restore at sf and the wake were not rerun |
+| 3b | read word-line stop from the fifth delay pair, sae unchanged | 3.106 pJ from 3.128 pJ | not landed: 22 fJ, because the bitlines that the word line still discharges are a small part of the slices' 0.51 pJ |
+
+The baseline of attempt 3 is the tree of the commit "saedrv back to sae from the sixth delay
+pair ...", whose read at tt measured 3.128 pJ with access 2.325 ns and a split of 336 mV
+(`signoff sim benches/blocks/energy_blocks.toml energy_read --corner tt`). Its parts were the
+four sense amplifiers 0.642 pJ, the slices' vdda 0.514 pJ, the flip-flops 0.408 pJ, saedrv and
+the sae line 0.364 pJ, the pc drivers 0.328 pJ, dout 0.259 pJ, and 0.61 pJ in the clock, delay
+gates, other logic and the decoders.
+
+Each of the four amplifiers takes about 0.16 pJ a firing, which is its x1, x2, so and sob nodes
+of about 110 fF in all discharged and restored from vdd. Those nodes carry the 16u pair's drains,
+the 4u/0.52u latch and the trim units, all sized for residual_offset at ff. The sae line carries
+the eight 10 fF kickback capacitors, the pc line the 1.2u/0.8u precharge gates that the restore at
+sf needs, and cse the 1u/1.2u mux gates whose long channel passes vcl. Reaching 2.5 pJ takes
+0.63 pJ more than the 3.04 pJ of attempt 3a, which is more than the flip-flops and the pc drivers
+together. The row stays pending at 3.13 pJ.
+
 ## Landed design
 
 The read bench at tt (schematic) measured 3.52 pJ for one read cycle from vdd and vdda, against
