@@ -297,7 +297,8 @@ were worked on. Each was reproduced with the amplifier or slice alone before the
        tail (2.79 fF against 1.46 fF), and dl and dlb coupled unequally to pc, pcd, vcl and
        trim by up to 2.3 fF.
      - Blocks the extracted slice in the macro benches (residual_offset range at ss).
-     - The pair's drain lines and the dl and dlb routes are mirrored (tail and switching-line
-       differences now under 0.05 fF). The x1 and x2 wire and the input crossings of the latch
-       gates remain, and the macro benches keep the schematic slice (doc/notes/slice-layout.md).
+     - The pair's drain lines and the dl and dlb routes are mirrored (x1 and x2 to the tail,
+       and dl and dlb to pc, pcd, vcl and trim, now under 0.05 fF apart; dl and dlb to sae still
+       0.12 fF). The x1 and x2 wire and the input crossings of the latch gates remain, and the
+       macro benches keep the schematic slice (doc/notes/slice-layout.md).
      - trimstep runs with build copies of the extraction at ff; ``signoff/slice.toml``.

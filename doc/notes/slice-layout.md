@@ -19,7 +19,7 @@ between two vss lines, and every track that crosses one crosses both.
 
 | Pair | Largest coupling difference to a switching net (extracted) |
 |---|---|
-| dl, dlb in the slice | under 0.05 fF to pc, pcd, pcb, cs0 to cs3, trim, vcl, stby and wake |
+| dl, dlb in the slice | under 0.05 fF to pc, pcd, pcb, cs0 to cs3, trim, vcl, stby and wake; 0.12 fF to sae, from inside sa |
 | x1, x2 | 0.09 fF (tc3); tail 0.003 fF, where the first drawing had 1.33 fF |
 | inp, inn inside sa | 0.20 fF (inp to sob against inn to so), 0.12 fF (sae) |
 
