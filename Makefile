@@ -7,7 +7,7 @@ CORNER ?= tt
 MAGIC ?= magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: setup benches layout layout-png march march64 test signoff bench pending clean
+.PHONY: setup benches layout layout-png march march64 test sequencer flow signoff bench pending clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -32,6 +32,12 @@ march64: benches
 
 test:
 	$(PYTHON) -m pytest -v tests
+
+sequencer:
+	$(PYTHON) tb/run.py
+
+flow:
+	bash flow/run.sh
 
 bench:
 	$(SIGNOFF) sim signoff/renfold.toml $(BENCH) --corner $(CORNER) --out build/bench/$(BENCH)/$(CORNER)

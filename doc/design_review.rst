@@ -302,3 +302,57 @@ were worked on. Each was reproduced with the amplifier or slice alone before the
        0.12 fF). The x1 and x2 wire and the input crossings of the latch gates remain, and the
        macro benches keep the schematic slice (doc/notes/slice-layout.md).
      - trimstep runs with build copies of the extraction at ff; ``signoff/slice.toml``.
+
+Review of the trim sequencer
+----------------------------
+
+The trim sequencer, its README section and trim procedure, the Python search, the cocotb bench,
+the reset test, the flow constraints and the trim gating of ctrl were read by a reviewer who had
+no part in them. The reviewer ran the bench, seven more parameter sets (VOTES and SETTLE of 1 and
+0, 1 and 1, 7 and 1, 7 and 3, 5 and 1, 3 and 2, 1 and 20, 84 tests, all passed), a trace bench
+with run toggling every cycle and reset with run held high, Yosys synthesis, and five mutants of
+the sequencer against the bench. The flow and the transistor benches were not part of it. No
+fault was found in the sequencer. The findings below are holes in the bench and in the README,
+each shown on a patched copy or worked through the netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A sequencer that clears its vote counts after each bit's last vote but not when run
+       falls passes all 24 tests, because no test abandoned a search in the middle of a bit.
+       Dropped at bit 3's last vote, amplifiers 0 and 3 carry four votes of 1 into the next
+       search, and amplifier 0 (-5.3 steps) keeps bit 3 whatever it fires.
+     - Risks sequencer_bench (a hole in the bench).
+     - A test that drops run on the falling edge of bit 3's last vote and then runs a full
+       search.
+     - ``run_dropped_on_a_last_vote`` in tb/test_trim_sequencer.py; the mutant now fails 4
+       tests.
+   * - S2
+     - A sequencer that lets the final vote finish the search while run is already low reports
+       done on an abandoned search and passes all 24 tests.
+     - Risks sequencer_bench (a hole in the bench).
+     - A test that drops run on the falling edge of bit 0's last vote.
+     - ``run_dropped_on_the_final_vote``; the mutant now fails 2 tests.
+   * - S3
+     - The trim procedure said that run must fall and rise again for a second search, but after
+       rst a search starts at the first falling edge on which run is 1, which the reset test
+       relies on.
+     - Minor (documentation).
+     - The procedure states both cases.
+     - tb/reset_test.sv (reset with run held high).
+   * - S4
+     - The trim procedure did not ask for slp = 0. ctrl opens the window only on trm with slp and
+       stby low and fires only without stby and prev, so in standby and in the wake cycle
+       nothing fires and q keeps its last value while the sequencer counts the cycles. With slp
+       held at 1 a search ends with done = 1 on a stale q. Worked through ctrl's netlist, not
+       simulated.
+     - Minor (documentation); a search under slp = 1 gives wrong codes.
+     - The procedure requires slp = 0 and the macro awake before run rises and until done.
+     - Not simulated; the procedure in README.md.

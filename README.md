@@ -50,7 +50,7 @@ the cell bench's read slice precharged (doc/notes/sae-timing.md). On that commit
 at ss gave 3.80 ns and a 242 mV split with no read error or unresolved firing (`signoff sim
 signoff/renfold.toml read --corner ss`, schematic), and the read energy is about that of the
 earlier run (3.19 pJ at tt) until the next sign-off run. The clean-clone `.ci/run` of the commit
-"README: read at ss on the commit with saedrv taken back" passed in 4568 s. Worst is the worst
+"README: read at ss on the commit with saedrv taken back" passed in 4568 s, and that of the commit "Trim sequencer in SystemVerilog with its cocotb bench, reset test, OpenROAD flow and planted logic fault" passed, ending SIGNOFF OPEN with read_energy (3.13 pJ) and model_agreement open and the other 23 rows met. Worst is the worst
 corner of those listed.
 
 | Figure | Limit | Worst | Corner of the worst | Corners run | Status |
@@ -71,7 +71,13 @@ corner of those listed.
 | wake from a settled standby (wake_*_errors) | 0 | 4 bits | ss, sf | ss sf fs ff | missed in that run; 0 at ss, sf and ff with saedrv taken back (`signoff sim` of wake_ss, wake_sf and wake_ff, schematic), fs not rerun |
 | bitcell read margin, mean less three sigma of 20 seeds (cell_read_margin) | at least 100 mV | 177.5 mV | fs | fs | met; from `signoff sim signoff/renfold.toml cell --samples 20` on the commit after it (that run's fs seed 10 did not finish its DC sweep) |
 | bitcell write margin, mean less three sigma of 20 seeds (cell_write_margin) | at least 50 mV | 80.7 mV | sf | sf | met; from the same cell run on the commit after it (in that run sf seeds 10 and 16 did not converge) |
-| model agreement, sequencer and flow rows | | not built | | | pending |
+| model agreement (model_agreement) | | not built | | | pending |
+| failed tests of the sequencer bench (sequencer_bench) | 0 | 0 of 28 | | logic, no corner | met in the clean-clone `.ci/run` of the commit "Trim sequencer in SystemVerilog with its cocotb bench, reset test, OpenROAD flow and planted logic fault" (Icarus; 14 tests at VOTES 5 and SETTLE 20, 14 at VOTES 3 and SETTLE 0) |
+| sequencer output bits unknown after reset (sequencer_reset) | 0 | 0 of 34 | | logic, no corner | met in the same run |
+| route violations of the sequencer (flow_routing) | 0 | 0 | | slow and fast Liberty | met in the same run (routed, slacks on its SPEF) |
+| sequencer setup slack, 5% derate (flow_setup_slow, flow_setup_fast) | at least 0 ns | 0.266 ns | slow, 1.08 V, 125 C | slow, fast | met in the same run (0.705 ns at fast) |
+| sequencer hold slack, 5% derate (flow_hold_slow, flow_hold_fast) | at least 0 ns | 0.193 ns | fast, 1.32 V, -40 C | slow, fast | met in the same run (0.460 ns at slow) |
+| planted logic fault (sequencer_last_vote) | caught | caught | | | caught in the same run (the faults check); 7 of 28 tests fail on the patched copy (`python3 tb/run.py`); the circuit and layout faults are not built |
 | drawn slice, DRC and LVS (signoff/slice.toml) | 0 errors, match | 0 errors, 143 devices and 29 ports match | | | met; the macro benches still use the schematic slice (doc/notes/slice-layout.md) |
 | slice_dl_split, extracted slice alone (project row) | at least 50 mV | 84 mV | ss | tt ss ff sf fs | met (`signoff run signoff/slice.toml`, extracted) |
 | 64-word march (`make march64`) | 0 | 0 bits, 0 unresolved | | ss ff | met on the schematic; tt not run |
@@ -106,10 +112,69 @@ tc0_3 .. tc0_0 tc1_3 .. tc3_0 vdd vdda vss`. Raising a trim code moves the decis
 q = 0. After power-up the input registers hold no defined value until the first rising edge, so
 start with at least two cycles of men = 0.
 
+## Trim sequencer
+
+The tester trims the four sense amplifiers through the trim sequencer (`rtl/trim_sequencer.sv`),
+a small synchronous block outside the macro on the macro's clock. It runs a 4-bit
+successive-approximation search on all four amplifiers at once, MSB first, and decides each bit by
+the majority of an odd number of firings. Its registers take the falling edge of clk. It reads q
+there, half a cycle after the rising edge that fired, and sets the next trial codes on the same
+edge, so tc changes only while clk is low and the next rising edge fires on the new codes. One
+firing a cycle is counted, and q must be valid within half a period of the rising edge (5 ns at
+100 MHz, against the 4.0 ns access-time limit).
+
+| Port | Dir | Function |
+|---|---|---|
+| clk | in | the macro's clock; the sequencer's registers take its falling edge |
+| rst | in | synchronous reset, active high, sampled on the falling edge |
+| run | in | 1 starts a search from idle and keeps it going; 0 abandons a search in progress |
+| q[3:0] | in | the macro's q, bit b from sense amplifier b |
+| trm | out | to the macro's trm |
+| tc0..tc3[3:0] | out | to the macro's trim pins: the trial codes during a search, the found codes after it, the mid code 8 after reset or an abandoned search |
+| done | out | 1 once a search has decided every bit; falls when the next search starts or on reset |
+| fuse0..fuse3[3:0] | out | the codes to fuse while done is 1, else 0 |
+
+| Parameter | Default | Meaning |
+|---|---|---|
+| VOTES | 5 | firings a bit, odd; the bit is kept when most of them give q = 1 |
+| SETTLE | 20 | firings in trim mode that are not counted before the first vote |
+
+The flow constrains the interface as follows (`flow/constraint.sdc`): q arrives at most 4.0 ns
+after the rising edge, tc0..tc3 and trm settle at least 1.0 ns before the next rising edge, and
+rst and run arrive at most 2.0 ns after the rising edge. Every delay is derated by 5%.
+
+### Trim procedure
+
+1. Hold rst at 1 over at least one falling edge of clk. Every output is then 0 or 1: trm and done
+   are 0, tc0..tc3 are 8 and fuse0..fuse3 are 0.
+2. Hold slp at 0, with the macro awake (past its wake cycle), from before run rises until done.
+   In standby and in the wake cycle nothing fires and q keeps its last value, while the sequencer
+   still counts the cycles. Raise run and hold it. At the next falling edge the sequencer raises
+   trm, and the macro fires all four amplifiers at every rising edge from the next one on.
+3. The first 20 firings (SETTLE, 200 ns at 100 MHz) are not counted, because `vcl` needs up to
+   about 180 ns to settle after trm rises and after a wake (design review H3, from the waveforms
+   of a short macro deck at ss). A slice run that measures this settling from a wake at tt and ff
+   is not yet made, so the number can change with it.
+4. Each bit, from bit 3 down, is tried by setting it on the code found so far. Five firings
+   (VOTES) are made at that trial code, and the bit is kept where most of them give q = 1, since
+   raising a code moves the decision towards q = 0. The half-step load that the macro adds in trim
+   mode makes the search settle on the nearest code.
+5. After 40 firings (SETTLE + 4 VOTES, 400 ns at 100 MHz) done rises and trm falls. fuse0..fuse3
+   and tc0..tc3 hold the codes until the next search starts or rst is asserted.
+6. Dropping run or asserting rst before done abandons the search. trm falls at the next falling
+   edge, tc0..tc3 return to 8, and done and fuse0..fuse3 stay 0. After done, or after a search
+   abandoned by run, run must fall and rise again for the next search. After rst, a search starts
+   at the first falling edge on which run is 1.
+
+`tools/trim_search.py` holds the same search, which the trim bench runs on the transistors. The
+sequencer bench replays the firings that the sequencer counted through it and requires the same
+codes, so the two cannot drift apart.
+
 ## Set-up and use
 
 The project needs `signoff`, the sign-off command of this workplace, with ngspice 45 and the
-IHP SG13G2 kit under `$PDK_ROOT`, and Magic, netgen and KLayout for the drawn slice. Only a run whose last line is SIGNOFF PASS is signed off; a
+IHP SG13G2 kit under `$PDK_ROOT`, Magic, netgen and KLayout for the drawn slice, and Icarus Verilog 13,
+cocotb (installed by `make setup`), Yosys and the OpenROAD flow under `$FLOW_HOME` for the trim sequencer. Only a run whose last line is SIGNOFF PASS is signed off; a
 run that ends SIGNOFF OPEN has every failure on the pending list, `signoff/pending`.
 
 On a fresh machine, one command sets up and runs the main job, the march of the whole macro at
@@ -123,7 +188,9 @@ and one command sets up and runs the tests:
 
 Other targets: `make layout` draws the slice into build/layout/, `make layout-png` renews
 doc/slice-layout.png from its extraction, `make bench BENCH=read CORNER=ss` runs one bench at one corner, `make signoff`
-runs the whole sign-off (well over an hour on 8 cores), and `make pending` prints the open items.
+runs the whole sign-off (well over an hour on 8 cores), `make sequencer` runs the sequencer's cocotb tests
+and reset test, `make flow` takes the sequencer through the OpenROAD flow into build/flow/, and
+`make pending` prints the open items.
 `.ci/run` installs what it uses, runs the tests and then `signoff run` on each configuration in
 `signoff/`, and prints the pending list and its own wall time.
 
@@ -141,6 +208,8 @@ runs the whole sign-off (well over an hour on 8 cores), and `make pending` print
 | wake_ss, wake_sf, wake_fs, wake_ff | whole macro started in standby at the levels that a long standby settles to at the corner (doc/notes/long-standby.md), wake, sixteen words read | errors, unresolved |
 | cell | bitcells under mismatch: N-curve read margin with the word line high and the bitlines at `vcl`, and the dl level at which a cell flips when written through a slice's mux | read_svnm_mv, write_margin_mv |
 | vt | single devices: Vt against length and body bias, clamp diode Vsg | vt_*, vsg_* |
+| sequencer | cocotb tests of the trim sequencer on Icarus Verilog around a model of the four comparators (offsets of either sign, on step boundaries and beyond the range, seeded noise, random unresolved firings, q settling 1.5 ns and 4.0 ns after the edge, run dropped while settling, while voting, on a bit's last vote and on the final vote, reset in a search, a second search), each search replayed through the Python search, at VOTES 5 and SETTLE 20 and at VOTES 3 and SETTLE 0; then the reset test | tests, failures, reset_unknown |
+| flow | the sequencer through Yosys (read_slang) and the OpenROAD flow on sg13g2_stdcell at 100 MHz; slacks from the routed SPEF, one Liberty corner a session | route_violations, setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns, hold_slack_fast_ns |
 
 The decks `march.sp`, `read.sp`, `standby.sp`, `startup.sp` and `wake_*.sp` are generated by
 `tools/make_benches.py` from cycle tables, and `benches/blocks/energy_read.sp` (the read bench
@@ -156,6 +225,9 @@ configurations (`signoff sim benches/blocks/slice.toml slice_read --corner tt`).
 | benches/ | the macro and slice benches that signoff runs, and `blocks/` |
 | layout/ | Magic Tcl scripts of the sense amplifier (sa.tcl) and the read slice (slice.tcl) |
 | tools/ | layout picture (`layout_png.py`), trim search, trim bench driver, noise integrator, bench generators, a numpy waveform plotter (`wave_png.py`) for looking at `wrdata` files |
-| tests/ | pytest tests of the measurement code |
-| doc/ | design review, design notes, the slice's layout picture (slice-layout.png, made by `make layout-png`) |
+| rtl/ | the trim sequencer, synthesisable SystemVerilog |
+| tb/ | the sequencer's cocotb tests, its comparator model, the reset test and the bench driver (`run.py`) |
+| flow/ | the sequencer's OpenROAD flow configuration, constraints and script (`run.sh`) |
+| tests/ | pytest tests of the measurement code and the bench helpers; tests/faults/ holds the planted faults |
+| doc/ | design review, design notes, the slice's layout picture (slice-layout.png, made by `make layout-png`) and the routed sequencer (sequencer-layout.png, made by `bash flow/run.sh --png`) |
 | signoff/ | renfold.toml, the locked limits renfold.limits.toml, slice.toml (the drawn slice), pending |

@@ -87,3 +87,12 @@ The trim bench now costs about twice a sample what it did (3.5 to 6.5 minutes, a
 and at ff two of every five samples fall outside their narrow residual brackets and search the
 whole range again. It is now the largest share of the run. Shortening the start-up bench's
 standby to 0.2 us brought it from about 20 minutes a corner to under 9.
+
+## Sequencer and flow benches
+
+The two logic benches add little to a run. `signoff sim signoff/renfold.toml sequencer` took
+1.9 s of wall time (28 cocotb tests at two parameter sets and the reset test on Icarus), and
+`signoff sim signoff/renfold.toml flow` took 69 s of wall time and 63 s of CPU time, synthesis
+to the final report with both slack sessions, with the other cores idle. The flow sets
+NUM_CORES to the machine's core count, so in a sign-off run it shares the cores with the
+transistor benches for about a minute.
