@@ -40,55 +40,46 @@ for each size beside the device.
 
 ## Results
 
-Every figure below is from the schematic of the macro, simulated by `.ci/run` in a
-clean clone of the commit "Sense path: MIM kickback capacitors, dout latch two gates from the
-sense nodes, dl precharge held off in reads until sae falls, sae from the third delay pair, 1 pF
-vcl capacitor, trim bench operating point from .ic". That run was stopped after about 90 minutes,
-with every bench done but one cell-bench sample, because the wake benches at ss and sf had read
-four bits wrong. The commit after it takes saedrv back to sae from the sixth delay pair and keeps
-the cell bench's read slice precharged (doc/notes/sae-timing.md). On that commit the read bench
-at ss gave 3.80 ns and a 242 mV split with no read error or unresolved firing (`signoff sim
-signoff/renfold.toml read --corner ss`, schematic), and the read energy is about that of the
-earlier run (3.19 pJ at tt) until the next sign-off run. The clean-clone `.ci/run` of the commit
-"README: read at ss on the commit with saedrv taken back" passed in 4568 s, and that of the commit "Trim sequencer in SystemVerilog with its cocotb bench, reset test, OpenROAD flow and planted logic fault" passed, ending SIGNOFF OPEN with read_energy (3.13 pJ) and model_agreement open and the other 23 rows met. Worst is the worst
-corner of those listed.
+Every figure below is from the clean-clone `.ci/run` of the commit "Trim sequencer in SystemVerilog with its cocotb bench, reset test, OpenROAD flow and planted logic fault", which
+passed in 5289 s on 8 cores and ended SIGNOFF OPEN for renfold (23 of 25 rows met; open:
+read_energy, model_agreement) and SIGNOFF PASS for the drawn slice alone, unless its row names
+another run. The macro benches simulate the schematic slice; only the rows of signoff/slice.toml
+are on the extracted slice. Worst is the worst corner of those listed.
 
 | Figure | Limit | Worst | Corner of the worst | Corners run | Status |
 |---|---|---|---|---|---|
 | march bit errors, typical (function_typical) | 0 | 0 bits | tt | tt | met |
 | march bit errors (bit_errors) | 0 | 0 bits | all | tt ss ff sf fs | met on the schematic; the row asks for the extracted slice |
 | march and read firings unresolved when sae falls (march_unresolved, read_unresolved) | 0 | 0 | all | tt ss ff sf fs | met |
-| access time, clk pin to q (access_time) | at most 4.0 ns | 3.33 ns | ss | tt ss ff sf fs | met |
-| access time, stretch | at most 3.0 ns | 3.33 ns | ss | tt ss ff sf fs | missed (stretch) |
-| bitline split at sae (bitline_split) | at least 50 mV | 157 mV | ss | tt ss ff sf fs | met |
-| read energy (read_energy) | at most 2.5 pJ | 3.13 pJ | tt | tt | missed after three recorded attempts, pending (doc/notes/read-energy.md; block-energy bench on the final tree) |
-| residual offset after trim, 20 seeds (residual_offset) | at most 4 mV | 3.94 mV | sf | tt ss ff sf fs | met on the schematic; 100 of 100 samples gave a value |
-| offset before trim, mid code, 20 seeds | reported | -5.9 to +7.6 mV | ff | tt ss ff sf fs | reported |
-| trim step at ff, 85 C (trim_step_ff, project row) | at most 3.2 mV | 2.73 mV | ff | ff | met |
+| access time, clk pin to q (access_time) | at most 4.0 ns | 3.80 ns | ss | tt ss ff sf fs | met on the schematic |
+| access time, stretch | at most 3.0 ns | 3.80 ns | ss | tt ss ff sf fs | missed (stretch) |
+| bitline split at sae (bitline_split) | at least 50 mV | 242 mV | ss | tt ss ff sf fs | met on the schematic |
+| read energy (read_energy) | at most 2.5 pJ | 3.13 pJ | tt | tt | missed after three recorded attempts, pending (doc/notes/read-energy.md) |
+| residual offset after trim, 20 seeds (residual_offset) | at most 4 mV | 3.83 mV | sf (seed 3) | tt ss ff sf fs | met on the schematic; 100 of 100 samples gave a value |
+| offset before trim, mid code, 20 seeds | reported | -9.5 to +8.8 mV | ff | tt ss ff sf fs | reported |
+| trim step at ff, 85 C (trim_step_ff, project row) | at most 3.2 mV | 2.75 mV | ff | ff | met |
 | input-referred noise, estimate (input_noise) | at most 0.8 mV rms | 0.188 mV rms | ss, 85 C | ss, 85 C | met, and the 0.5 mV stretch |
 | array standby current (standby_current) | at most 200 nA | 180.5 nA | ff | ff | met |
 | start-up errors (startup) | 0 | 0 bits | all | tt ss ff sf fs | met |
-| wake from a settled standby (wake_*_errors) | 0 | 4 bits | ss, sf | ss sf fs ff | missed in that run; 0 at ss, sf and ff with saedrv taken back (`signoff sim` of wake_ss, wake_sf and wake_ff, schematic), fs not rerun |
-| bitcell read margin, mean less three sigma of 20 seeds (cell_read_margin) | at least 100 mV | 177.5 mV | fs | fs | met; from `signoff sim signoff/renfold.toml cell --samples 20` on the commit after it (that run's fs seed 10 did not finish its DC sweep) |
-| bitcell write margin, mean less three sigma of 20 seeds (cell_write_margin) | at least 50 mV | 80.7 mV | sf | sf | met; from the same cell run on the commit after it (in that run sf seeds 10 and 16 did not converge) |
+| wake from a settled standby (wake_*_errors) | 0 | 0 bits | all | ss sf fs ff | met |
+| bitcell read margin, mean less three sigma of 20 seeds (cell_read_margin) | at least 100 mV | 177.5 mV | fs | fs | met |
+| bitcell write margin, mean less three sigma of 20 seeds (cell_write_margin) | at least 50 mV | 80.7 mV | sf | sf | met |
 | model agreement (model_agreement) | | not built | | | pending |
-| failed tests of the sequencer bench (sequencer_bench) | 0 | 0 of 28 | | logic, no corner | met in the clean-clone `.ci/run` of the commit "Trim sequencer in SystemVerilog with its cocotb bench, reset test, OpenROAD flow and planted logic fault" (Icarus; 14 tests at VOTES 5 and SETTLE 20, 14 at VOTES 3 and SETTLE 0) |
-| sequencer output bits unknown after reset (sequencer_reset) | 0 | 0 of 34 | | logic, no corner | met in the same run |
-| route violations of the sequencer (flow_routing) | 0 | 0 | | slow and fast Liberty | met in the same run (routed, slacks on its SPEF) |
-| sequencer setup slack, 5% derate (flow_setup_slow, flow_setup_fast) | at least 0 ns | 0.266 ns | slow, 1.08 V, 125 C | slow, fast | met in the same run (0.705 ns at fast) |
-| sequencer hold slack, 5% derate (flow_hold_slow, flow_hold_fast) | at least 0 ns | 0.193 ns | fast, 1.32 V, -40 C | slow, fast | met in the same run (0.460 ns at slow) |
-| planted logic fault (sequencer_last_vote) | caught | caught | | | caught in the same run (the faults check); 7 of 28 tests fail on the patched copy (`python3 tb/run.py`); the circuit and layout faults are not built |
-| drawn slice, DRC and LVS (signoff/slice.toml) | 0 errors, match | 0 errors, 143 devices and 29 ports match | | | met; the macro benches still use the schematic slice (doc/notes/slice-layout.md) |
+| failed tests of the sequencer bench (sequencer_bench) | 0 | 0 of 28 | | logic, no corner | met (Icarus; 14 tests at VOTES 5 and SETTLE 20, 14 at VOTES 3 and SETTLE 0) |
+| sequencer output bits unknown after reset (sequencer_reset) | 0 | 0 of 34 | | logic, no corner | met |
+| route violations of the sequencer (flow_routing) | 0 | 0 | | slow and fast Liberty | met (routed, slacks on its SPEF) |
+| sequencer setup slack, 5% derate (flow_setup_slow, flow_setup_fast) | at least 0 ns | 0.266 ns | slow, 1.08 V, 125 C | slow, fast | met (0.705 ns at fast) |
+| sequencer hold slack, 5% derate (flow_hold_slow, flow_hold_fast) | at least 0 ns | 0.193 ns | fast, 1.32 V, -40 C | slow, fast | met (0.460 ns at slow) |
+| planted logic fault (sequencer_last_vote) | caught | caught | | | caught (the faults check); 7 of 28 tests fail on the patched copy (`python3 tb/run.py`); the circuit and layout faults are not built |
+| drawn slice, DRC and LVS (signoff/slice.toml) | 0 errors, match | 0 errors, 172 devices and 29 ports match (netgen) | | | met; the macro benches still use the schematic slice (doc/notes/slice-layout.md) |
 | slice_dl_split, extracted slice alone (project row) | at least 50 mV | 84 mV | ss | tt ss ff sf fs | met (`signoff run signoff/slice.toml`, extracted) |
-| 64-word march (`make march64`) | 0 | 0 bits, 0 unresolved | | ss ff | met on the schematic; tt not run |
+| 64-word march (`make march64`) | 0 | 0 bits, 0 unresolved | | ss ff | met on the schematic, from `make march64` on the commit "Drawn read slice: Magic Tcl scripts ..."; tt not run |
 
-Read figures a corner in the CI run: access 2.04 ns (tt), 3.33 ns (ss), 1.51 ns (ff), 2.57 ns
-(sf), 2.60 ns (fs); read energy 3.11 pJ at tt (2.31 to 4.20 pJ at the other corners, which have
-no limit); split on dl at sae 31 mV (ff) to 58 mV (ss), because dl lags the bitline through the
-mux. Worst residual a corner: sf 3.94, fs 3.05, ss 2.20, ff 2.02, tt 1.65 mV; a read after q = 1
-and a read after q = 0 differ by at most 0.27 mV. sae is held until the sense-enable delay chain
-clears after the word line, 2.2 ns at ss, so a decision near the crossing resolves before the
-amplifier resets. The open items and their reasons are in `signoff/pending`.
+Read figures a corner in that run: access 2.33 ns (tt), 3.80 ns (ss), 1.74 ns (ff), 2.97 ns
+(sf), 2.99 ns (fs); read energy 3.13 pJ at tt (2.31 to 4.18 pJ at the other corners, which have
+no limit); split on dl at sae 168 mV (ff) to 211 mV (tt), against 242 to 458 mV on the bitline,
+because dl lags the bitline through the mux. Worst residual a corner: sf 3.83, ss 3.00, fs 2.68,
+tt 2.17, ff 1.84 mV; a read after q = 1 and a read after q = 0 differ by at most 0.30 mV. The open items and their reasons are in `signoff/pending`.
 
 ## Ports
 

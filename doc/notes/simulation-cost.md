@@ -96,3 +96,10 @@ The two logic benches add little to a run. `signoff sim signoff/renfold.toml seq
 to the final report with both slack sessions, with the other cores idle. The flow sets
 NUM_CORES to the machine's core count, so in a sign-off run it shares the cores with the
 transistor benches for about a minute.
+
+The clean-clone `.ci/run` of the commit "Trim sequencer in SystemVerilog with its cocotb bench,
+reset test, OpenROAD flow and planted logic fault" took 5289 s on 8 cores (spec check 5206 s),
+against 4568 s for that of the commit "README: read at ss on the commit with saedrv taken back"
+without the two logic benches. The logic benches account for under two minutes of the
+difference; the rest was not traced to a bench in this run. It leaves about 2 minutes under the
+90-minute bound, so the extracted slice has to come with a cheaper trim bench.
