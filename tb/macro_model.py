@@ -41,8 +41,8 @@ class Comparators:
         self.unresolved = 0
 
     def decide(self, amplifier, code):
-        level = (self.offsets[amplifier] - trim_search.correction(code, self.step)
-                 + self.step / 2.0 + self.random.gauss(0.0, self.noise))
+        level = (trim_search.trim_input(self.offsets[amplifier], code, self.step)
+                 + self.random.gauss(0.0, self.noise))
         if abs(level) < self.unresolved_v:
             self.unresolved += 1
             return self.random.randint(0, 1)

@@ -41,10 +41,15 @@ def correction(code, step, bits=BITS):
     return step * (code - centre)
 
 
+def trim_input(offset, code, step, bits=BITS):
+    """Input that a comparator decides on in trim mode: offset less correction, plus the half-step load."""
+    return offset - correction(code, step, bits) + step / 2.0
+
+
 def model_comparator(offset, step, bits=BITS):
     """Comparator in trim mode with a given offset, trim step and the half-step load."""
     def fire(code):
-        return 1 if offset - correction(code, step, bits) + step / 2.0 > 0 else 0
+        return 1 if trim_input(offset, code, step, bits) > 0 else 0
     return fire
 
 
