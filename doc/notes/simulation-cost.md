@@ -102,4 +102,7 @@ reset test, OpenROAD flow and planted logic fault" took 5289 s on 8 cores (spec 
 against 4568 s for that of the commit "README: read at ss on the commit with saedrv taken back"
 without the two logic benches. The logic benches account for under two minutes of the
 difference; the rest was not traced to a bench in this run. It leaves about 2 minutes under the
-90-minute bound, so the extracted slice has to come with a cheaper trim bench.
+90-minute bound. The clean-clone run of the commit "Trim search: one trim_input ...", which
+changed only the sequencer bench's comparator model, took 5386 s with the same figures, 14 s under
+the bound, so the run time varies by about 100 s between runs of one tree and the extracted slice
+has to come with a cheaper trim bench.
