@@ -35,6 +35,11 @@ proc via {level x y} {
     rect via$level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
+# Grow a lone Metal2 via landing to the minimum area
+proc m2_pad {x y} {
+    rect m2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+}
+
 proc stack {from to x y} {
     for {set level $from} {$level <= $to} {incr level} {
         via $level $x $y
@@ -78,11 +83,16 @@ proc make_device {name type params} {
     sg13g2::sg13_lv_${type}_draw [dict merge [sg13g2::sg13_lv_${type}_defaults] $base $params]
 }
 
-make_device sa_pair    nmos {w 2 l 0.5 nf 2 topc 1 botc 1}
-make_device sa_tail    nmos {w 2 l 0.13 nf 2 topc 1 botc 1}
-make_device sa_latchn  nmos {w 2 l 0.52 nf 2 topc 1 botc 1}
+# Contact the pair and latch over a third of their width and the tail over half
+# The short contact columns cut the Metal1 that faces across each gate. The pair and latch
+# gates are contacted on one side only, so that no gate bar faces the next row.
+make_device sa_pair_up   nmos {w 2 l 0.5 nf 2 topc 1 botc 0 diffcov 34}
+make_device sa_pair_down nmos {w 2 l 0.5 nf 2 topc 0 botc 1 diffcov 34}
+make_device sa_tail    nmos {w 2 l 0.13 nf 2 topc 1 botc 1 diffcov 50}
+make_device sa_latchn  nmos {w 2 l 0.52 nf 2 topc 0 botc 1 diffcov 34}
 make_device sa_latchp  pmos {w 1 l 0.26 nf 1 topc 1 botc 1}
 make_device sa_reset   pmos {w 0.5 l 0.13 nf 1 topc 1 botc 1}
+make_device sa_reset_x pmos {w 0.5 l 0.13 nf 1 topc 1 botc 0}
 make_device sa_invp    pmos {w 0.3 l 0.13 nf 1 topc 0 botc 0}
 make_device sa_invn    nmos {w 0.15 l 0.13 nf 1 topc 0 botc 0}
 make_device sa_unit26  pmos {w 0.26 l 0.13 nf 2 topc 0 botc 0}
@@ -108,10 +118,14 @@ proc place {cell x y {orient ""}} {
 # Set the floorplan
 set half_width 9.55
 set rail_end 9.0
+set x_node 1.345
+set x_node_bus 1.05
+set x_out 5.0
+set x_sae 6.5
 set bus_nets {tc3 tc3b tc2 tc2b tc1 tc1b tc0 tc0b trim trimb vdd}
 proc bus_x {net} {
     global bus_nets
-    return [expr {3.3 + 0.55 * [lsearch $bus_nets $net]}]
+    return [expr {3.7 + 0.51 * [lsearch $bus_nets $net]}]
 }
 proc channel_y {net} {
     global bus_nets
@@ -137,7 +151,7 @@ set groups {
     {3b 0.15 8 tc3 tc3b}
     {tb 0.15 1 trimb vdd}
 }
-set unit_pitch 0.56
+set unit_pitch 0.52
 set group_gap 1.12
 set y_first_unit 12.4
 
@@ -190,22 +204,49 @@ foreach group $groups {
         place $cell 0 $y
         # Widen the floating unit node contact to the metal1 minimum area
         rect m1 -0.15 [expr {$y - 0.17}] 0.15 [expr {$y + 0.17}]
-        via 1 -0.57 $y
-        via 1 0.57 $y
+
+        # Take the x contacts out to the buses
+        # Inside a group the via sits on the bus, clear of its mirror. At the ends of a group it
+        # sits on the contact, because a Metal1 arm there would run beside a gate row.
+        foreach side {-1 1} {
+            if {$i > 0 && $i < $count - 1} {
+                hline m1 [expr {$side * 0.6}] [expr {$side * ($x_node_bus + 0.15)}] $y 0.16
+                via 1 [expr {$side * $x_node_bus}] $y
+            } else {
+                via 1 [expr {$side * 0.57}] $y
+                hline m2 [expr {$side * 0.57}] [expr {$side * $x_node_bus}] $y 0.2
+            }
+        }
         set unit_y($name) $y
     }
     set y_end $y
-    set y_gate [expr {$y_start - 0.45}]
+
+    # Contact the gates below the group, and above it for the last group
+    # The last group then mirrors the first about the middle of the array, so that its trimb
+    # row sees the same neighbours as the first group's.
+    if {$name eq "tb"} {
+        set y_gate [expr {$y_end + 0.45}]
+        set y_far [expr {$y_start - 0.255}]
+    } else {
+        set y_gate [expr {$y_start - 0.45}]
+        set y_far [expr {$y_end + 0.255}]
+    }
     foreach side {-1 1} net [list $left_net $right_net] {
         set x [expr {$side * 0.285}]
         poly_contact $x $y_gate
-        vline poly $x $y_gate [expr {$y_end + 0.255}] 0.13
+        vline poly $x $y_gate $y_far 0.13
         lappend contact_rows [list $side $net $y_gate 0.155]
     }
 }
 set y_top_unit $y_end
-vline m2 -0.57 [expr {$y_first_unit - 0.15}] [expr {$y_top_unit + 0.15}] 0.3
-vline m2 0.57 [expr {$y_first_unit - 0.15}] [expr {$y_top_unit + 0.15}] 0.3
+
+# Join the unit contacts on the x1 and x2 buses
+# The buses run well clear of the axis, so that x1 and x2 see little of each other.
+foreach side {-1 1} {
+    vline m2 [expr {$side * $x_node_bus}] [expr {$y_first_unit - 0.1}] [expr {$y_top_unit + 0.65}] 0.2
+    via 2 [expr {$side * $x_node_bus}] [expr {$y_top_unit + 0.5}]
+    hline m3 [expr {$side * $x_node_bus}] [expr {$side * $x_node}] [expr {$y_top_unit + 0.5}] 0.3
+}
 
 # Hold the half-step nodes at vdd while trim is low
 set y_hold_low [expr {$y_first_unit - 1.1}]
@@ -239,15 +280,17 @@ foreach row $contact_rows {
 }
 
 # Join each bus pair through its channel line
+# Both buses of a net run to the same height, also where one side has no gate row, so that x1
+# and x2 see the same length of every control line.
 foreach net [lrange $bus_nets 0 end-1] {
     set y_line [channel_y $net]
     set x [bus_x $net]
+    set y_bus_top [expr {max([info exists bus_top(-1,$net)] ? $bus_top(-1,$net) : 0, \
+        [info exists bus_top(1,$net)] ? $bus_top(1,$net) : 0)}]
     hline m3 [expr {-$x - 0.15}] [expr {$x + 0.15}] $y_line 0.3
     foreach side {-1 1} {
-        if {[info exists bus_top($side,$net)]} {
-            vline m2 [expr {$side * $x}] [expr {$y_line - 0.15}] [expr {$bus_top($side,$net) + 0.15}] 0.3
-            via 2 [expr {$side * $x}] $y_line
-        }
+        vline m2 [expr {$side * $x}] [expr {$y_line - 0.15}] [expr {$y_bus_top + 0.15}] 0.2
+        via 2 [expr {$side * $x}] $y_line
     }
 }
 
@@ -272,23 +315,24 @@ set y_vss1 [expr {$y_lp + 2.0}]
 set y_ln [expr {$y_vss1 + 2.0}]
 foreach side {-1 1} {
     set s $side
-    place sa_reset [expr {$s * 1.6}] $y_lp
+    place sa_reset_x [expr {$s * 1.6}] [expr {$y_lp + 0.095}]
     place sa_reset [expr {$s * 2.9}] $y_lp
     place sa_latchp [expr {$s * 4.3}] $y_lp
     # Grow the unused gate contacts to the metal1 minimum area
-    foreach x_gate {1.6 2.9} {
-        rect m1 [expr {$s * $x_gate - 0.13}] [expr {$y_lp - 0.85}] [expr {$s * $x_gate + 0.13}] [expr {$y_lp - 0.39}]
-    }
+    rect m1 [expr {$s * 2.9 - 0.13}] [expr {$y_lp - 0.85}] [expr {$s * 2.9 + 0.13}] [expr {$y_lp - 0.39}]
     rect m1 [expr {$s * 4.3 - 0.13}] [expr {$y_lp - 1.05}] [expr {$s * 4.3 + 0.13}] [expr {$y_lp - 0.64}]
-    foreach x_vdd {1.855 2.645 4.62} {
+
+    # Tie the x reset source to the rail on Metal1, clear of the x node via
+    vline m1 [expr {$s * 1.855}] $y_vdd2 $y_lp 0.2
+    foreach x_vdd {2.645 4.62} {
         via 1 [expr {$s * $x_vdd}] $y_lp
         vline m2 [expr {$s * $x_vdd}] $y_vdd2 $y_lp 0.3
         via 1 [expr {$s * $x_vdd}] $y_vdd2
     }
-    # Connect the x node reset drain
-    via 1 [expr {$s * 1.345}] $y_lp
-    hline m2 [expr {$s * 1.345}] [expr {$s * 0.57}] $y_lp 0.3
-    via 2 [expr {$s * 0.57}] $y_lp
+    # Join the reset drain to the trunk
+    via 1 [expr {$s * $x_node}] $y_lp
+    via 2 [expr {$s * $x_node}] $y_lp
+    m2_pad [expr {$s * $x_node}] $y_lp
     # Join the output drains
     via 1 [expr {$s * 3.155}] $y_lp
     via 1 [expr {$s * 3.98}] $y_lp
@@ -300,12 +344,15 @@ foreach side {-1 1} {
         via 1 [expr {$s * $x_gate}] $y_sae
     }
     # Place the latch NMOS
-    place sa_latchn [expr {$s * 2.4}] $y_ln
+    # The generator centres the outline, not the diffusion, when one gate contact is left out
+    place sa_latchn [expr {$s * 2.4}] [expr {$y_ln - 0.095}]
     foreach x_source {3.3 1.5} {
+        vline m1 [expr {$s * $x_source}] [expr {$y_ln - 0.25}] [expr {$y_ln - 0.65}] 0.26
         via 1 [expr {$s * $x_source}] [expr {$y_ln - 0.5}]
     }
-    hline m2 [expr {$s * 3.45}] [expr {$s * 0.42}] [expr {$y_ln - 0.5}] 0.3
-    via 2 [expr {$s * 0.57}] [expr {$y_ln - 0.5}]
+    hline m2 [expr {$s * 3.45}] [expr {$s * $x_node}] [expr {$y_ln - 0.5}] 0.3
+    via 2 [expr {$s * $x_node}] [expr {$y_ln - 0.5}]
+    vline m1 [expr {$s * 2.4}] [expr {$y_ln + 0.25}] [expr {$y_ln + 0.65}] 0.26
     via 1 [expr {$s * 2.4}] [expr {$y_ln + 0.5}]
     hline m2 [expr {$s * 2.25}] [expr {$s * 3.7}] [expr {$y_ln + 0.5}] 0.3
     via 2 [expr {$s * 3.55}] [expr {$y_ln + 0.5}]
@@ -313,7 +360,6 @@ foreach side {-1 1} {
     # Take the gate via outside the source column, which is too close on the bar itself.
     set y_bar [expr {$y_ln - 1.22}]
     hline m1 [expr {$s * 3.95}] [expr {$s * 1.72}] $y_bar 0.2
-    hline m1 [expr {$s * 3.08}] [expr {$s * 1.72}] [expr {$y_ln + 1.22}] 0.2
     via 1 [expr {$s * 3.8}] $y_bar
     vline m1 [expr {$s * 4.3}] [expr {$y_lp + 0.64}] [expr {$y_lp + 1.15}] 0.3
     via 1 [expr {$s * 4.3}] [expr {$y_lp + 1.0}]
@@ -333,6 +379,9 @@ tap_rail vss -$half_width $half_width $y_vss1
 # for inp and inn in both directions, so gradients across the block cancel.
 # The upper row is drawn as the mirror of the lower one about the gate lines, with the tail
 # line outermost, so x1 and x2 and also inp and inn see the same neighbours over both rows.
+# The outer drains join on Metal2 and the inner ones on Metal3, and the tail line runs on the
+# far side of the row, because every line beside a drain adds to the load that the trim units
+# must switch.
 puts "sa: input pair"
 set y_row1 [expr {$y_ln + 3.1}]
 set y_row2 [expr {$y_row1 + 4.12}]
@@ -343,36 +392,45 @@ set units {-2.64 -0.88 0.88 2.64}
 set rows [list [list $y_row1 {A B B A} 1] [list $y_row2 {B A A B} -1]]
 foreach row $rows {
     lassign $row y_row order facing
-    set y_near $y_row
-    set y_far [expr {$y_row + 0.52 * $facing}]
-    set y_tail_line [expr {$y_row - 0.52 * $facing}]
+    set y_outer [expr {$y_row + 0.55 * $facing}]
+    set y_inner [expr {$y_row - 0.15 * $facing}]
+    set y_tail_line [expr {$y_row - 0.85 * $facing}]
     foreach x_unit $units side $order {
-        place sa_pair $x_unit $y_row
+        if {$facing > 0} {
+            place sa_pair_up $x_unit [expr {$y_row + 0.095}]
+        } else {
+            place sa_pair_down $x_unit [expr {$y_row - 0.095}]
+        }
         set sign [expr {$x_unit < 0 ? -1 : 1}]
         set y_bar [expr {$y_row + 1.22 * $facing}]
         hline m1 [expr {$x_unit - 0.67}] [expr {$x_unit + 0.67}] $y_bar 0.2
-        # Bridge the unused gate contacts too, for the metal1 minimum area
-        hline m1 [expr {$x_unit - 0.67}] [expr {$x_unit + 0.67}] [expr {$y_row - 1.22 * $facing}] 0.2
         set x_tap [expr {$x_unit - 0.3 * $sign * $facing}]
         set y_line [expr {$side eq "A" ? $y_inp_line : $y_inn_line}]
         vline m1 $x_tap $y_bar $y_line 0.2
         via 1 $x_tap $y_line
-        via 1 $x_unit [expr {abs($x_unit) > 2.0 ? $y_near : $y_far}]
+        if {abs($x_unit) > 2.0} {
+            vline m1 $x_unit [expr {$y_row + 0.25 * $facing}] [expr {$y_outer + 0.15 * $facing}] 0.26
+            via 1 $x_unit $y_outer
+        } else {
+            via 1 $x_unit $y_inner
+        }
     }
     foreach x_tail {-3.52 -1.76 0 1.76 3.52} {
+        vline m1 $x_tail [expr {$y_row - 0.25 * $facing}] [expr {$y_tail_line - 0.15 * $facing}] 0.26
         via 1 $x_tail $y_tail_line
     }
     hline m2 -4.1 4.1 $y_tail_line 0.3
-    # Join the outer drains on the line beside the tail and the inner ones on the far line
-    hline m2 -2.79 2.79 $y_near 0.3
-    hline m2 -1.03 1.03 $y_far 0.3
-    if {[lindex $order 0] eq "A"} {
-        via 2 -0.57 $y_near
-        via 2 0.57 $y_far
-    } else {
-        via 2 -0.57 $y_far
-        via 2 0.57 $y_near
+
+    # Join the drains to the trunks, x1 on the left and x2 on the right
+    set outer_side [expr {[lindex $order 0] eq "A" ? -1 : 1}]
+    hline m2 -2.74 2.74 $y_outer 0.2
+    via 2 [expr {$outer_side * $x_node}] $y_outer
+    foreach x_unit {-0.88 0.88} {
+        via 2 $x_unit $y_inner
+        rect m2 [expr {$x_unit - 0.15}] [expr {$y_inner - 0.3 * $facing}] \
+            [expr {$x_unit + 0.15}] [expr {$y_inner + 0.2 * $facing}]
     }
+    hline m3 [expr {$outer_side * 0.88}] [expr {-$outer_side * $x_node}] $y_inner 0.2
 }
 hline m2 -3.09 3.09 $y_inp_line 0.3
 hline m2 -3.09 3.09 $y_inn_line 0.3
@@ -387,14 +445,14 @@ via 1 -0.51 [expr {$y_tail - 0.5}]
 via 1 0.51 [expr {$y_tail - 0.5}]
 hline m2 -4.1 4.1 [expr {$y_tail - 0.5}] 0.3
 foreach side {-1 1} {
-    vline m2 [expr {$side * 3.95}] [expr {$y_row1 - 0.67}] [expr {$y_tail - 0.35}] 0.3
+    vline m2 [expr {$side * 3.95}] [expr {$y_row1 - 1.0}] [expr {$y_tail - 0.35}] 0.3
 }
 set y_bar [expr {$y_tail - 1.22}]
-hline m1 -1.15 0.385 $y_bar 0.2
+hline m1 -0.385 0.385 $y_bar 0.2
 hline m1 -0.385 0.385 [expr {$y_tail + 1.22}] 0.2
-via 1 -1.0 $y_bar
-hline m2 -1.15 0.15 $y_bar 0.3
+via 1 0 $y_bar
 via 2 0 $y_bar
+rect m2 -0.15 [expr {$y_bar - 0.35}] 0.15 [expr {$y_bar + 0.15}]
 via 1 0 [expr {$y_tail + 0.5}]
 vline m2 0 [expr {$y_tail + 0.5}] $y_vss2 0.3
 via 1 0 $y_vss2
@@ -424,16 +482,34 @@ foreach side {-1 1} {
     stack 3 4 $x [expr {$y_cap + 3.2}]
 }
 
-# Run the vertical trunks on metal3
-vline m3 -0.57 $y_top_unit $y_row2 0.3
-vline m3 0.57 $y_top_unit $y_row2 0.3
-via 2 -0.57 $y_top_unit
-via 2 0.57 $y_top_unit
-vline m3 0 $y_sae $y_top 0.3
-vline m3 -3.55 $y_lp $y_top 0.3
-vline m3 3.55 $y_lp $y_top 0.3
-vline m3 -2.9 $y_inp_line $y_top 0.3
-vline m3 2.9 $y_inn_line $y_top 0.3
+# Run the x node trunks on Metal3 from the units to the upper pair row
+foreach side {-1 1} {
+    vline m3 [expr {$side * $x_node}] [expr {$y_top_unit + 0.35}] [expr {$y_row2 + 0.25}] 0.2
+}
+
+# Take sae to the reset gates round the outside on Metal4
+# An sae line on the axis would run beside both x node trunks and load them.
+set y_sae_top [expr {$y_vss2 + 0.6}]
+vline m3 0 $y_bar $y_top 0.3
+stack 2 3 0 $y_sae
+via 3 0 $y_sae_top
+foreach y [list $y_sae $y_sae_top] {
+    hline m4 [expr {-$x_sae - 0.1}] [expr {$x_sae + 0.1}] $y 0.2
+}
+foreach side {-1 1} {
+    vline m4 [expr {$side * $x_sae}] [expr {$y_sae - 0.1}] [expr {$y_sae_top + 0.1}] 0.2
+}
+
+# Take so and sob out beside the latch and up clear of the inputs
+foreach side {-1 1} {
+    vline m3 [expr {$side * 3.55}] $y_lp [expr {$y_ln + 0.65}] 0.3
+    hline m3 [expr {$side * 3.55}] [expr {$side * ($x_out + 0.15)}] [expr {$y_ln + 0.5}] 0.3
+    vline m3 [expr {$side * $x_out}] [expr {$y_ln + 0.35}] $y_top 0.3
+}
+
+# Start both input trunks at the lower input line so that they match
+vline m3 -2.9 [expr {$y_inp_line - 0.15}] $y_top 0.3
+vline m3 2.9 [expr {$y_inp_line - 0.15}] $y_top 0.3
 
 # Label the ports
 set y_pin [expr {$y_top - 0.15}]
@@ -445,8 +521,8 @@ port_label tc3 m3 [expr {0.275 - [bus_x tc3]}] [channel_y tc3] 5
 port_label tc2 m3 [expr {0.275 - [bus_x tc2]}] [channel_y tc2] 6
 port_label tc1 m3 [expr {0.275 - [bus_x tc1]}] [channel_y tc1] 7
 port_label tc0 m3 [expr {0.275 - [bus_x tc0]}] [channel_y tc0] 8
-port_label so m3 3.55 $y_pin 9
-port_label sob m3 -3.55 $y_pin 10
+port_label so m3 $x_out $y_pin 9
+port_label sob m3 [expr {-$x_out}] $y_pin 10
 port_label vdd m1 -6.0 [expr {$y_vdd2 + 0.15}] 11
 port_label vss m1 -6.0 [expr {$y_vss0 - 0.15}] 12
 
