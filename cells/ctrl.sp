@@ -69,31 +69,9 @@ xtrmr trimb trim vdd vss sg13g2_inv_1
 xtrff trimf trimb stby prev vdd vss sg13g2_nor3_1
 xfire fire readf trimf vdd vss sg13g2_or2_1
 
-* Open the window on the rising edge
-* The window flop clears itself through wloffb, so the pulses do not depend on the clock low phase.
-* dfrbpq_1 and inv_1: one buffer input; inv_4: w1 drives six gates
-xwin win ck gonext wloffb vdd vss sg13g2_dfrbpq_1
-xw1a winb win vdd vss sg13g2_inv_1
-xw1b w1 winb vdd vss sg13g2_inv_4
-
-* Drive pc and cse
-* pc stays low while wde is high, so precharge never fights the write drivers at the end of a write.
-* a21oi_2: drives two inv_2 inputs, cse fast ahead of the word line
-xpcx pcx w1 acc wde vdd vss sg13g2_a21oi_2
-* inv_2: drives one inv_8 input, about 18 fF
-xpcy pcy pcx vdd vss sg13g2_inv_2
-* inv_8: the precharge gates take about 0.3 pC at tt, edges under 0.2 ns at ss
-xpc1 pc pcy vdd vss sg13g2_inv_8
-* inv_2: 20 fF of column decoder
-xcse cse pcx vdd vss sg13g2_inv_2
-
-* Delay the word line start
-* dlygate4sd3_1: ra and pc settle before the word line rises
-xwlon wlon w1 vdd vss sg13g2_dlygate4sd3_1
-
-* Time sense enable from the word-line start
-* saedrv: NMOS-limited delay pairs that track the cell, and the sae driver
-xsaedrv wlon fire w1 sdone san sae vdd vss saedrv
+* Time the access window
+* window: pc, cse, wle and sae from the window flop; the trim bench uses the same block
+xwindow ck gonext acc fire wlgn wde pc cse wle sae w1 sdone wloff vdd vss window
 
 * Delay the end of a write
 * The delay gates take sdone only in writes, so they stay still in reads and trim firings.
@@ -103,19 +81,8 @@ xwls wlstart sdone wr vdd vss sg13g2_and2_1
 xwl1 wlong1 wlstart vdd vss sg13g2_dlygate4sd3_1
 xwl2 wlong2 wlong1 vdd vss sg13g2_dlygate4sd3_1
 xwl3 wlong wlong2 vdd vss sg13g2_dlygate4sd3_1
-* nand3_1 and nand2_1: single gate loads
+* nand3_1: one window input
 xwlg wlgn wlong wr w1 vdd vss sg13g2_nand3_1
-xwlf wloff san wlgn vdd vss sg13g2_nand2_1
-* inv_1: wloffb also clears the window flop, so pc rises after wle falls
-xwlb wloffb wloff vdd vss sg13g2_inv_1
-
-* Drive wle
-* w1 falls three gates before wloffb returns high, so it keeps wle from pulsing again while wlon
-* is still high at the end of the window.
-* nand4_1: drives one inv_4 input
-xwlen wlen wlon w1 acc wloffb vdd vss sg13g2_nand4_1
-* inv_4: 30 fF of row decoder
-xwle wle wlen vdd vss sg13g2_inv_4
 
 * Hold wde until after wle falls
 * nand2_1: follows wloffb in writes and stays high otherwise, so the delay gate is still in reads

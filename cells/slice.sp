@@ -15,22 +15,18 @@ xpcol1 bl1 blb1 pc vcl vdda vss pcol
 xpcol2 bl2 blb2 pc vcl vdda vss pcol
 xpcol3 bl3 blb3 pc vcl vdda vss pcol
 
-* Hold the dl precharge off in reads until sae falls
+* Hold the dl precharge off until sae falls
 * A read near the crossing at ff was still deciding when pc returned, and the mismatch of the dl
-* precharge devices then moved its offset by up to 3.5 mV at 85 C, so pcd = pc and not (sae and
-* not trim). In trim mode the precharge keeps holding the inputs through the firing.
-* min inverters: one gate input each
+* precharge devices then moved its offset by up to 3.5 mV at 85 C, so pcd = pc and not sae. Trim
+* firings release it the same way, so that they decide on the network of a read.
+* min inverter: one gate input
 xpcbp pcb pc vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xpcbn pcb pc vss vss sg13_lv_nmos w=0.15u l=0.13u
-xtrbp trimb trim vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xtrbn trimb trim vss vss sg13_lv_nmos w=0.15u l=0.13u
-* AOI21 1u/0.5u: about 30 fF of dl precharge and equalize gates, restored soon after sae falls
+* NOR2 1u/0.5u: about 30 fF of dl precharge and equalize gates, restored soon after sae falls
 xpdp1 pdm pcb vdd vdd sg13_lv_pmos w=1u l=0.13u
 xpdp2 pcd sae pdm vdd sg13_lv_pmos w=1u l=0.13u
-xpdp3 pcd trimb pdm vdd sg13_lv_pmos w=1u l=0.13u
 xpdn1 pcd pcb vss vss sg13_lv_nmos w=0.5u l=0.13u
-xpdn2 pcd sae pdn vss sg13_lv_nmos w=0.5u l=0.13u
-xpdn3 pdn trimb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xpdn2 pcd sae vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * column mux
 xmux bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 cs0 cs1 cs2 cs3 pcd vcl dl dlb vdda vss mux4

@@ -189,7 +189,7 @@ for {set i 0} {$i < 4} {incr i} {
     lappend devices xm${i}b 1 1.2 [expr {$c + 5.6}] blb$i cs$i dlb
 }
 set cursor [expr {$y - 1.0}]
-channel mux {{bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3} vss dl dlb shield pc pcb trim trimb sae stby stbyb vcl dnm}
+channel mux {{bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3} vss dl dlb shield pc pcb trim sae stby stbyb vcl dnm}
 row nmos $y $devices precharge mux
 for {set i 0} {$i < 4} {incr i} {
     tap tapm$i p [expr {$column($i) + 3.75}] $y
@@ -209,18 +209,16 @@ puts "slice: drawing the clamp and the pcd gate"
 set cursor [expr {$cursor - 0.6}]
 set y [expr {$cursor - 1.2}]
 set cursor [expr {$y - 1.7}]
-channel pmos {vdd vdda pcb trimb pdm pcd stbyb wide vcl dnm sl}
+channel pmos {vdd vdda pcb pdm pcd stbyb wide vcl dnm sl}
 set cursor [expr {$cursor - $pitch}]
-channel gates {pcd pc trim pcb sae trimb stby dnm stbyb vcl wake}
+channel gates {pcd pc trim pcb sae stby dnm stbyb vcl wake}
 rect nwell 0.4 [expr {$y - 1.5}] 8.3 [expr {$y + 1.5}]
 tap tapd n 1.0 $y
 riser tapd t pmos vdd
 row pmos $y {
     xpcbp 0.3 0.13 2.2 pcb pc vdd
-    xtrbp 0.3 0.13 3.5 trimb trim vdd
     xpdp1 1 0.13 4.8 pdm pcb vdd
     xpdp2 1 0.13 6.1 pcd sae pdm
-    xpdp3 1 0.13 7.4 pcd trimb pdm
 } mux pmos
 rect nwell 10.0 [expr {$y - 1.5}] 19.4 [expr {$y + 1.5}]
 tap tapa n 18.7 $y
@@ -238,16 +236,14 @@ row pmos $y {
 set cursor [expr {$cursor - 0.5}]
 set y [expr {$cursor - 0.9}]
 set cursor [expr {$y - 0.65}]
-channel nmos {shield dl dlb vss vcl pcb trimb pcd pdn stbyb dnm blm wkm}
+channel nmos {shield dl dlb vss vcl pcb pcd stbyb dnm blm wkm}
 row nmos $y {
     xpd 1.4 0.8 1.9 dl pcd vcl
     xeqd 0.15 0.8 3.9 dl pcd dlb
     xpdb 1.4 0.8 5.9 dlb pcd vcl
     xpcbn 0.15 0.13 7.5 pcb pc vss
-    xtrbn 0.15 0.13 8.8 trimb trim vss
     xpdn1 0.5 0.13 10.1 pcd pcb vss
-    xpdn2 0.5 0.13 11.4 pcd sae pdn
-    xpdn3 0.5 0.13 12.7 pdn trimb vss
+    xpdn2 0.5 0.13 11.4 pcd sae vss
     xsbn 0.15 0.13 14.0 stbyb stby vss
     xdnn 0.15 0.13 15.3 dnm dnm vcl
     xblf 0.15 0.13 16.6 blm stbyb vss
@@ -369,7 +365,6 @@ link trim 25.2 {mux gates}
 link sae 25.8 {mux gates}
 link stby 26.4 {mux gates}
 link pcb 8.6 {mux pmos gates nmos}
-link trimb 9.2 {mux pmos gates nmos}
 link pcd 8.0 {pmos gates nmos}
 link dnm 15.5 {mux pmos gates nmos}
 link stbyb 19.5 {mux pmos gates nmos}

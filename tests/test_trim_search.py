@@ -105,39 +105,65 @@ def test_worst_keeps_sign_in_both_orders():
     assert trim_search.worst([-1.5, 3.0]) == 3.0
 
 
-def _level(points, time):
-    for (t0, v0), (t1, v1) in zip(points, points[1:]):
-        if t0 <= time <= t1:
-            return v0 + (v1 - v0) * (time - t0) / (t1 - t0) if t1 > t0 else v1
-    return points[-1][1]
+def test_injection_window_ends_just_after_sae():
+    tclk = 10e-9
+    low, high, delay, rise, fall, width, period = trim_bench.gate_values(2.8e-9, tclk)
+    assert (low, high, period) == (0, 1, tclk)
+    assert abs(delay + rise + width - (2.8e-9 + rise)) < 1e-15
+    assert abs(width - trim_bench.INJECT_WIDTH) < 1e-18
+    assert delay > 0
 
 
-def test_injection_pulses_sit_in_their_cycles():
-    points = trim_bench.injection_points(3e-6, -1e-6, 10e-9)
-    times = [t for t, _ in points]
-    assert times == sorted(times)
-    assert _level(points, 1.2e-9) == 3e-6 and _level(points, 11.2e-9) == -1e-6
-    assert _level(points, 0.5e-9) == 0.0 and _level(points, 5e-9) == 0.0 and _level(points, 12e-9) == 0.0
-    # swapped order gives swapped cycles
-    swapped = trim_bench.injection_points(-1e-6, 3e-6, 10e-9)
-    assert _level(swapped, 1.2e-9) == -1e-6 and _level(swapped, 11.2e-9) == 3e-6
+BITCELL = """.subckt bitcell bl blb wl sl vdda vss
+xpd0 q qb vss vss sg13_lv_nmos w=0.25u l=0.13u
+xpa0 bl wl q vss sg13_lv_nmos w=0.2u l=0.13u
+xpa1 qb wl blb vss sg13_lv_nmos w=0.2u l=0.13u
+xpu0 q qb sl vdda sg13_lv_pmos w=0.15u l=0.3u
+.ends
+"""
 
 
-def test_injection_ends_at_sae():
-    sae_time = 2.8e-9
-    points = trim_bench.injection_points(3e-6, -1e-6, 10e-9, sae_time)
-    assert _level(points, sae_time - 0.4e-9) == 3e-6
-    assert _level(points, 10e-9 + sae_time - 0.4e-9) == -1e-6
-    assert _level(points, sae_time + 0.1e-9) == 0.0 and _level(points, sae_time - 0.9e-9) == 0.0
+def test_access_devices_hold_a_checkerboard(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(BITCELL)
+    devices = trim_bench.access_devices(str(netlist))
+    assert [(pin, storage) for pin, storage, _ in devices] == [("bl", "q"), ("blb", "qb")]
+    lines = trim_bench.cell_access_lines(devices, "bl0", "blb0")
+    assert len(lines) == 2 * trim_bench.ROWS
+    assert lines[:4] == ["xpa0_0 bl0 0 0 0 sg13_lv_nmos w=0.2u l=0.13u",
+                         "xpa1_0 sl 0 blb0 0 sg13_lv_nmos w=0.2u l=0.13u",
+                         "xpa0_1 bl0 0 sl 0 sg13_lv_nmos w=0.2u l=0.13u",
+                         "xpa1_1 0 0 blb0 0 sg13_lv_nmos w=0.2u l=0.13u"]
+    # as many cells store 0 on each bitline
+    assert sum(" bl0 0 0 " in line for line in lines) == sum(line.startswith("xpa1") and line.split()[1] == "0" for line in lines)
 
 
-def test_deck_fires_through_saedrv():
-    deck = trim_bench.deck_text("header.spice", "cells.spice", 1.08, 10e-9)
+def test_bitcell_without_access_pair_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(BITCELL.replace("xpa1 qb wl blb", "xpa1 qb wl q"))
+    with pytest.raises(ValueError):
+        trim_bench.access_devices(str(netlist))
+
+
+ACCESS = [("bl", "q", "xpa0 {bitline} {gate} {storage} 0 sg13_lv_nmos w=0.2u l=0.13u"),
+          ("blb", "qb", "xpa1 {bitline} {gate} {storage} 0 sg13_lv_nmos w=0.2u l=0.13u")]
+
+
+def test_deck_fires_through_ctrl_window():
+    deck = trim_bench.deck_text("header.spice", "cells.spice", 1.08, 10e-9, ACCESS)
     print(deck)
-    assert "xsaedrv wlon fire w1 sdone san sae vdd 0 saedrv" in deck
-    assert "xdsae sae 0 cparasitic c=%gf" % (3 * trim_bench.SAE_AMPLIFIER_FF) in deck
-    # sae comes from saedrv alone, never from a source of the bench
-    assert not [line for line in deck.splitlines() if line.startswith("v") and " sae" in line]
+    lines = deck.splitlines()
+    assert "xwindow ck go acc fire wlgn wde pc cse wle sae w1 sdone wloff vdd 0 window" in lines
+    assert "xcoldec ra1 ra0 cse cs0 cs1 cs2 cs3 vdd 0 coldec" in lines
+    # the slice draws its mismatch first, whatever follows it
+    instances = [line for line in lines if line.startswith("x")]
+    assert instances[0].endswith(" slice")
+    # sae, pc and the column select come from ctrl's blocks alone, never from a source of the bench
+    sources = [line.split() for line in lines if line.startswith("v")]
+    assert not [tokens for tokens in sources if tokens[1] in ("sae", "pc", "cs0", "cse", "pcd")]
+    # the injection pulls one bitline at a time
+    assert "binjp bl0 0 i=1e-6*max(v(inject),0)*v(gate)" in lines
+    assert "binjn blb0 0 i=1e-6*max(-v(inject),0)*v(gate)" in lines
 
 
 class FakeSession:
@@ -145,7 +171,7 @@ class FakeSession:
         self.values = values
         self.commands = []
 
-    def command(self, line):
+    def command(self, line, tolerate=()):
         self.commands.append(line)
         return ""
 
@@ -153,21 +179,101 @@ class FakeSession:
         return self.values[name]
 
 
-def test_undecided_firing_is_counted():
-    session = FakeSession({"tsae": 12.8e-9, "tend": 15.2e-9, "qdiff": -0.05, "din": 1e-3, "vclsae": 0.52})
+def fake_bench(values):
+    session = FakeSession(values)
     bench = trim_bench.SliceBench(session, 1.08, 10e-9)
-    q, differential, vcl = bench.run()
+    bench.sae_time = 2.8e-9
+    bench.fired = 1
+    return session, bench
+
+
+def firing_values(qdiff, pause=16.0e-9):
+    return {"tsae": 12.8e-9, "tend": 15.2e-9, "qdiff": qdiff, "din": 1e-3, "vclsae": 0.52,
+            "time[length(time)-1]": pause}
+
+
+def test_undecided_firing_is_counted():
+    pause = 10e-9 + 2.8e-9 + trim_bench.READ_DELAY
+    session, bench = fake_bench(firing_values(-0.05, pause))
+    q, differential, vcl = bench.fire(0.2e-6)
     assert q == 0 and differential == 1e-3 and vcl == 0.52
     assert bench.unresolved == 1 and bench.firings == 1
     assert abs(bench.smallest - 0.05) < 1e-12
     assert abs(bench.sae_high - 2.4e-9) < 1e-15
+    assert "alter vinject dc=0.2" in session.commands
+    assert "stop when time = %g" % pause in session.commands
     session.values["qdiff"] = 1.0
-    assert bench.run()[0] == 1
+    bench.fired = 1
+    assert bench.fire()[0] == 1
     assert bench.unresolved == 1 and bench.firings == 2
 
 
 def test_firing_is_read_before_sae_falls():
-    session = FakeSession({"tsae": 12.8e-9, "tend": 15.2e-9, "qdiff": 1.0, "din": 0.0, "vclsae": 0.5})
-    trim_bench.SliceBench(session, 1.08, 10e-9).run()
+    pause = 10e-9 + 2.8e-9 + trim_bench.READ_DELAY
+    session, bench = fake_bench(firing_values(1.0, pause))
+    bench.fire()
     reads = [line for line in session.commands if line.startswith("meas tran qdiff")]
     assert reads == ["meas tran qdiff find outputs at=%g" % (15.2e-9 - trim_bench.READ_MARGIN)]
+    assert "meas tran tsae when v(sae)=0.54 rise=2" in session.commands
+
+
+def test_stale_measure_fails():
+    # a failed measure keeps the edge of the firing before
+    pause = 10e-9 + 2.8e-9 + trim_bench.READ_DELAY
+    values = firing_values(1.0, pause)
+    values["tsae"] = 2.8e-9
+    values["tend"] = 5.2e-9
+    session, bench = fake_bench(values)
+    with pytest.raises(trim_bench.SimulationError):
+        bench.fire()
+
+
+def test_transient_short_of_its_pause_fails():
+    session, bench = fake_bench(firing_values(1.0, pause=11.0e-9))
+    with pytest.raises(trim_bench.SimulationError):
+        bench.fire()
+
+
+def test_history_read_must_give_its_q():
+    pause = 10e-9 + 2.8e-9 + trim_bench.READ_DELAY
+    session, bench = fake_bench(firing_values(1.0, pause))
+    with pytest.raises(trim_bench.SimulationError):
+        bench.fire_history(0)
+    assert "alter vinject dc=%g" % (trim_bench.HISTORY_CURRENT * 1e6) in session.commands
+
+
+class ModelBench(trim_bench.SliceBench):
+    """The bench's searches around a comparator that turns at a fixed current."""
+
+    def __init__(self, crossing):
+        super().__init__(FakeSession({}), 1.08, 10e-9)
+        self.crossing = crossing
+
+    def fire(self, current=0.0):
+        self.firings += 1
+        q = 0 if current > self.crossing else 1
+        return q, -8e3 * current, 0.5
+
+
+def test_offset_inside_its_bracket_takes_its_iterations():
+    bench = ModelBench(0.31e-6)
+    differential, _, current = bench.offset(8, 1, span=trim_bench.RESIDUAL_RANGE,
+                                            iterations=trim_bench.RESIDUAL_ITERATIONS)
+    assert abs(current - 0.31e-6) < trim_bench.RESIDUAL_RANGE / 2 ** trim_bench.RESIDUAL_ITERATIONS
+    # each trial follows a read driven to its history
+    assert bench.firings == 2 * trim_bench.RESIDUAL_ITERATIONS
+
+
+def test_offset_outside_a_narrow_bracket_searches_wider():
+    bench = ModelBench(0.2e-6)
+    _, _, current = bench.offset(8, 0, centre=0.0, span=trim_bench.HISTORY_RANGE,
+                                 iterations=trim_bench.HISTORY_ITERATIONS)
+    assert abs(current - 0.2e-6) < trim_bench.HISTORY_RANGE / 2 ** trim_bench.HISTORY_ITERATIONS
+    # the narrow search, its end check, then four times the span
+    assert bench.firings == 2 * (trim_bench.HISTORY_ITERATIONS + 1 + trim_bench.HISTORY_ITERATIONS + 2)
+
+
+def test_offset_beyond_the_range_fails():
+    bench = ModelBench(9e-6)
+    with pytest.raises(ValueError):
+        bench.offset(8, None, span=trim_bench.RESIDUAL_RANGE, iterations=trim_bench.RESIDUAL_ITERATIONS)

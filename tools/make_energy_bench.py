@@ -2,7 +2,8 @@
 
 Run by tools/make_benches.py after it writes benches/read.sp. benches/blocks/energy_read.sp is
 benches/read.sp with one supply source a block, and benches/blocks/energy_ctrl.sp is cells/ctrl.sp
-with one supply pin a group of instances; both are committed with this generator.
+with cells/window.sp inlined and one supply pin a group of instances; both are committed with this
+generator.
 """
 
 import os
@@ -35,15 +36,45 @@ GROUPS = {
 }
 
 
-def ctrl_copy(text):
-    """cells/ctrl.sp with its instances on the supply pin of their group."""
-    lines = text.splitlines()
+def joined_lines(text):
+    """SPICE lines with their continuations joined."""
     joined = []
-    for line in lines:
+    for line in text.splitlines():
         if line.startswith("+") and joined:
             joined[-1] += " " + line[1:].strip()
         else:
             joined.append(line)
+    return joined
+
+
+def inline_window(lines, window_text):
+    """ctrl's lines with its window instance replaced by the window block's own lines, so that
+    the window's gates join their supply groups."""
+    body = joined_lines(window_text)
+    header = [line for line in body if line.lower().startswith(".subckt")][0].split()
+    ports = header[2:]
+    inner = body[body.index(" ".join(header)) + 1:]
+    out = []
+    for line in lines:
+        tokens = line.split()
+        if tokens and tokens[0].lower().startswith("x") and tokens[-1] == "window":
+            nets = dict(zip(ports, tokens[1:-1]))
+            for text in inner:
+                if text.lower().startswith(".ends"):
+                    break
+                words = text.split()
+                if words and words[0].lower().startswith("x"):
+                    text = " ".join([words[0]] + [nets.get(word, word) for word in words[1:]])
+                out.append(text)
+            continue
+        out.append(line)
+    return out
+
+
+def ctrl_copy(text, window_text):
+    """cells/ctrl.sp, with cells/window.sp inlined, with its instances on the supply pin of their
+    group."""
+    joined = inline_window(joined_lines(text), window_text)
     out = []
     for line in joined:
         tokens = line.split()
@@ -161,8 +192,10 @@ def read_copy(text, ctrl_path):
 def main():
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
     blocks = os.path.join(root, "benches", "blocks")
+    with open(os.path.join(root, "cells", "window.sp")) as handle:
+        window = handle.read()
     with open(os.path.join(root, "cells", "ctrl.sp")) as handle:
-        ctrl = ctrl_copy(handle.read())
+        ctrl = ctrl_copy(handle.read(), window)
     with open(os.path.join(blocks, "energy_ctrl.sp"), "w") as handle:
         handle.write(ctrl)
     print("wrote %s" % os.path.join(blocks, "energy_ctrl.sp"))

@@ -19,8 +19,9 @@ class Session:
             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
         self.command("echo started")
 
-    def command(self, line):
-        """Send one command and return what ngspice printed before it finished."""
+    def command(self, line, tolerate=()):
+        """Send one command and return what ngspice printed before it finished. Markers in
+        tolerate are not taken as failures, for a caller that checks the outcome itself."""
         if self.process.poll() is not None:
             raise SimulationError("ngspice has exited")
         self.process.stdin.write(line + "\n" + "echo " + MARK + "\n")
@@ -37,7 +38,7 @@ class Session:
             lines.append(text.rstrip("\n"))
         output = "\n".join(lines)
         for marker in ("Error", "error:", "doAnalyses", "Timestep too small", "timestep too small"):
-            if marker in output:
+            if marker in output and marker not in tolerate:
                 raise SimulationError("ngspice failed on '%s': %s" % (line, _first_match(lines, marker)))
         return output
 

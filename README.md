@@ -71,8 +71,8 @@ are on the extracted slice. Worst is the worst corner of those listed.
 | sequencer setup slack, 5% derate (flow_setup_slow, flow_setup_fast) | at least 0 ns | 0.266 ns | slow, 1.08 V, 125 C | slow, fast | met (0.705 ns at fast) |
 | sequencer hold slack, 5% derate (flow_hold_slow, flow_hold_fast) | at least 0 ns | 0.193 ns | fast, 1.32 V, -40 C | slow, fast | met (0.460 ns at slow) |
 | planted logic fault (sequencer_last_vote) | caught | caught | | | caught (the faults check); 7 of 28 tests fail on the patched copy (`python3 tb/run.py`); the circuit and layout faults are not built |
-| drawn slice, DRC and LVS (signoff/slice.toml) | 0 errors, match | 0 errors, 172 devices and 29 ports match (netgen) | | | met; the macro benches still use the schematic slice (doc/notes/slice-layout.md) |
-| slice_dl_split, extracted slice alone (project row) | at least 50 mV | 84 mV | ss | tt ss ff sf fs | met (`signoff run signoff/slice.toml`, extracted) |
+| drawn slice, DRC and LVS (signoff/slice.toml) | 0 errors, match | 0 errors, 139 devices and 29 ports match (netgen) | | | met; the macro benches still use the schematic slice (doc/notes/slice-layout.md) |
+| slice_dl_split, extracted slice alone (project row) | at least 50 mV | 87.9 mV | ss | tt ss ff sf fs | met (`signoff run signoff/slice.toml -j 2`, extracted) |
 | 64-word march (`make march64`) | 0 | 0 bits, 0 unresolved | | ss ff | met on the schematic, from `make march64` on the commit "Drawn read slice: Magic Tcl scripts ..."; tt not run |
 
 Read figures a corner in that run: access 2.33 ns (tt), 3.80 ns (ss), 1.74 ns (ff), 2.97 ns
@@ -92,7 +92,7 @@ tt 2.17, ff 1.84 mV; a read after q = 1 and a read after q = 0 differ by at most
 | d[3:0] | in | write data |
 | q[3:0] | out | read data; holds until the next read or trim firing |
 | slp | in | standby; registered, acted on at the cycle boundary with the word lines low. Accesses are ignored while the registered slp is 1 and in the wake cycle after it falls. The clock may stop during standby |
-| trm | in | trim mode, registered; precharge holds every sense input at `vcl` until sae rises, and each cycle fires all four sense amplifiers onto q |
+| trm | in | trim mode, registered. Each cycle fires all four sense amplifiers onto q as a read with the word lines off: precharge holds the inputs at `vcl` until the window opens, then releases them, and they float on dl and the bitline pair that a[1:0] selects while the amplifiers decide |
 | tc0..tc3[3:0] | in | trim code of each sense amplifier, offset binary, not registered: it reaches the sense amplifier directly, so the code present during a cycle's sense enable decides that cycle's q. Change tc only while clk is low and before the rising edge of the cycle that fires on it, and read q in that same cycle |
 | vdd | supply | periphery |
 | vdda | supply | array, clamps, source-line switches, precharge (same voltage as vdd) |
@@ -191,8 +191,8 @@ and reset test, `make flow` takes the sequencer through the OpenROAD flow into b
 |---|---|---|
 | march | whole macro from a checkerboard: 16 words (one per row, all four mux columns) written and read, 0.2 us of clamped standby, read again, inverse written and read | bit_errors, unresolved (firings whose so and sob are less than 0.8 of the supply apart when sae falls) |
 | read | whole macro after warm-up: a read right after a write of the opposite value in the same column, both data values, and reads after 1 us of men = 0 with the clock stopped for all but its first and last two cycles | access_ns, split_mv (bitlines at sae), split_dl_mv, energy_pj, unresolved |
-| trim | slice with one column of cells per sample, fired through saedrv with ctrl's window flop into the sae load of four amplifiers: 4-bit search at 27 C in trim mode, then the offset in reads (precharge released, a known differential set on the bitline before sae) at the corner's temperature, each read following a firing driven to q = 1 and to q = 0; the residual is the worse of the two | residual_mv, residual_after_q1_mv, residual_after_q0_mv, offset_mv (mid code, after q = 1), code, unresolved, sae_high_ns |
-| trimstep | slice without mismatch: offsets at codes 4 and 12 at 27 C and at the corner, `vcl` in trim mode and at sae in a read | step_27c_mv, step_corner_mv, systematic_*_mv, vcl_trim_*, vcl_sae_* |
+| trim | slice with one column of cells per sample, fired through ctrl's window block (cells/window.sp) and the column decoder into the sae load of four amplifiers, one continuous transient a temperature paused after every firing: 4-bit search at 27 C in trim mode, each trial following the one before, then at the corner's temperature the offset in reads (a known differential set on the bitline before sae), each read following a read driven to q = 1 and to q = 0, the residual being the worse of the two, the offset in trim mode at the same code, and the offset at mid code | residual_mv, residual_after_q1_mv, residual_after_q0_mv, trim_offset_mv, calibration_error_mv, offset_mv (mid code), code, unresolved, sae_high_ns, cpu_minutes |
+| trimstep | slice without mismatch: offsets at codes 4 and 12 at 27 C and at the corner, the half-step load of trim mode at mid code, `vcl` in trim mode and at sae in a read | step_27c_mv, step_corner_mv, systematic_*_mv, half_step_*_mv, vcl_trim_*, vcl_sae_* |
 | noise | slice amplifier in its integration phase, .noise integrated to one over twice the sensing phase's length (an estimate) | input_mv, sense_ns |
 | standby | whole macro from a start in standby, clock stopped, 20 us; means of the vdda current over 18-19 us and 19-20 us | array_na, window_change_pct, periphery_na |
 | startup | whole macro: supply ramp into standby, wake, write, read, slp raised inside a read, 0.2 us of standby with the clock stopped, wake and read back | errors |

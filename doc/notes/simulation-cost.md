@@ -106,3 +106,44 @@ difference; the rest was not traced to a bench in this run. It leaves about 2 mi
 changed only the sequencer bench's comparator model, took 5386 s with the same figures, 14 s under
 the bound, so the run time varies by about 100 s between runs of one tree and the extracted slice
 has to come with a cheaper trim bench.
+
+## Trim bench on one transient a temperature
+
+The trim bench used to start a fresh transient for every trial, two cycles long: a firing driven
+to the history q, then the measured firing. Each run paid for an operating point and for the
+history cycle, about 4,150 Newton iterations, and a sample took 21 such runs. The bench now runs
+one transient at 27 C for the search and one at the corner's temperature for the offsets. The
+transient pauses after every firing (`stop when time`), reads it with `meas`, and sets the next
+firing's code, mode and injection with `alter` on DC sources, which ngspice takes up when the
+transient resumes. The injection is a B source, a DC level in uA times a 0.8 ns window that ends
+at sae in every cycle. A firing costs about 1,950 iterations (sf seed 8, 27 C, by `rusage
+totiter` at the pauses), and the operating point is paid twice a sample.
+
+The sixteen cells of the measured column were the next cost. With the same iterations, six
+firings took 36.1 s with the sixteen cells and 23.0 s with two (ff seed 2, one process, the other
+cores lightly loaded). Two cells moved the residual of ff seed 2 by 0.11 mV, because the other
+fourteen cells' access devices carry leakage and capacitance at 85 C. The column now carries the
+sixteen cells' access devices alone, taken from the bitcell in the netlist, with their storage
+nodes held where a checkerboard keeps them.
+
+A sample is now 28 firings: one to start and four trials at 27 C, then at the corner one to start,
+five trials each after a read driven to q = 1, two after a read driven to q = 0, four in trim
+mode and four at mid code. The runs below are by hand (`python3 tools/trim_bench.py` with the
+header and netlist that signoff writes, schematic), each beside the earlier bench on the same
+netlist with the slice placed first in both decks, several runs sharing the 8 cores.
+
+| Sample | Earlier bench: residual after q = 1, q = 0 | This bench | CPU time, earlier and this |
+|---|---|---|---|
+| ff seed 2 | -1.689, -1.620 mV | -1.665, -1.602 mV | 204 s, 93 s |
+| ff seed 3 | +0.101, +0.175 mV | +0.125, +0.201 mV | 200 s, 116 s |
+| ff seed 7 | +1.361, +1.430 mV | +1.368, +1.436 mV | 191 s, 110 s |
+| sf seed 3 | +1.082, +1.178 mV | +1.084, +1.181 mV | 183 s, 112 s |
+| sf seed 8 | +0.417, +0.494 mV | +0.409, +0.474 mV | 181 s, 94 s |
+| sf seed 14 | +0.641, +0.722 mV | +0.632, +0.704 mV | 191 s, 109 s |
+
+Every sample kept its code, and the residual moved by at most 0.026 mV (ff seed 3), inside the
+0.04 uA brackets of both benches. The CPU times of this bench were taken with 9 to 11 processes
+on the 8 cores, the earlier bench's with about 6, so they overstate its cost against the earlier
+one. ss seed 1 took 90 s. ff seed 6 took 35 firings and 117 s, because two of its trials near the
+crossing were still undecided when sae fell at ff (sae high for about 1.0 ns there) and one
+search closed on the end of its bracket and ran again four times wider.
