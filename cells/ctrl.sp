@@ -36,20 +36,31 @@ xrd2 rd2 ckd d2 vdd vdd vss sg13g2_dfrbpq_1
 xrd1 rd1 ckd d1 vdd vdd vss sg13g2_dfrbpq_1
 xrd0 rd0 ckd d0 vdd vdd vss sg13g2_dfrbpq_1
 
+* Keep two awake cycles after each wake cycle
+* Entering standby dumps the source lines' charge onto vcl, and at ss the wake cycle takes back
+* only most of it. Standbys one cycle apart left vcl 25 mV higher each time, so stby takes slp
+* only when neither wake nor woke is 1, and the bleed gets two more cycles after each wake.
+* slp still blocks accesses in those cycles.
+* inv_1 and nor3_1: single gate loads
+xslpb slpb slp vdd vss sg13g2_inv_1
+xslpd slpd wake woke slpb vdd vss sg13g2_nor3_1
+
 * Register standby, wake and trim when one of them changes
-* The gate opens when slp or trm differs from its register, or while the wake cycle is due, so
-* these three flops take an edge only around standby and trim mode. After power-up the registers
-* disagree with their inputs or hold them already, so the gate needs no reset.
-* xor2_1 and or3_1: static in accesses, single gate loads
+* The gate opens when slp or trm differs from its register, while the wake cycle is due, and in
+* the cycle after it, so these four flops take an edge only around standby and trim mode. After
+* power-up the registers disagree with their inputs or hold them already, so the gate needs no
+* reset.
+* xor2_1 and or4_1: static in accesses, single gate loads
 xslx slpx slp stby vdd vss sg13g2_xor2_1
 xprx prevx stby prev vdd vss sg13g2_xor2_1
 xtrx trmx trm trim vdd vss sg13g2_xor2_1
-xmdo modenext slpx prevx trmx vdd vss sg13g2_or3_1
-* lgcp_1: three flop clock pins
+xmdo modenext slpx prevx trmx woke vdd vss sg13g2_or4_1
+* lgcp_1: four flop clock pins
 xckm ckm ck modenext vdd vss sg13g2_lgcp_1
 * dfrbpq_1: stby and trim drive four slices (20 fF) and the next-cycle decode
-xstby stby ckm slp vdd vdd vss sg13g2_dfrbpq_1
+xstby stby ckm slpd vdd vdd vss sg13g2_dfrbpq_1
 xprev prev ckm stby vdd vdd vss sg13g2_dfrbpq_1
+xwoke woke ckm wake vdd vdd vss sg13g2_dfrbpq_1
 xtrim trim ckm trm vdd vdd vss sg13g2_dfrbpq_1
 * nor2b_2: wake drives four slices, 20 fF
 xwake wake stby prev vdd vss sg13g2_nor2b_2

@@ -22,10 +22,21 @@ SENSE_SAVE = ".save v(xdut.sae) " + " ".join("v(xdut.so%d) v(xdut.sob%d)" % (b, 
 # a microsecond, and the wake benches start from the levels of a long standby instead
 STOPPED_CYCLES = 20
 IDLE_CYCLES = 100
+# cycles of men = 0 between the settled supplies and the first read after a power-up with slp = 0
+POWERUP_IDLE = 20
+# cycles after a wake cycle in which ctrl holds standby off
+STANDBY_HOLD = 2
+# awake cycles before the burst of one-cycle standbys
+BURST_SETTLE = 4
 # settled levels of a long clock-stopped standby, from the slice alone (doc/notes/long-standby.md):
 # vcl, the source line, the bitlines and dl all settle together; the corners whose level moves
 # furthest from the awake vcl, up at the cold ones and down at the hot ones
 LONG_STANDBY = {"ss": 0.631, "sf": 0.725, "fs": 0.472, "ff": 0.786}
+# long-standby level at tt, which has no wake bench because it is within 6 mV of the awake vcl
+SETTLED_STANDBY = dict(LONG_STANDBY, tt=0.707)
+# trim firings after the wake, and the distance from the settled vcl that counts as settled
+TRIM_FIRINGS = 40
+TRIM_SETTLE_TOLERANCE = 2e-3
 # share of the supply between so and sob that counts as a decision
 RESOLVED = 0.8
 PINS = ["men", "wen", "a5", "a4", "a3", "a2", "a1", "a0", "d3", "d2", "d1", "d0", "slp", "trm"]
@@ -48,7 +59,7 @@ def word(row, column):
 
 
 def pin_levels(cycle):
-    levels = {"men": cycle["men"], "wen": cycle["wen"], "slp": cycle["slp"], "trm": 0}
+    levels = {"men": cycle["men"], "wen": cycle["wen"], "slp": cycle["slp"], "trm": cycle.get("trm", 0)}
     for bit in range(6):
         levels["a%d" % bit] = (cycle["address"] >> bit) & 1
     for bit in range(4):
@@ -407,6 +418,7 @@ def wake_bench(corner):
     lines += ["", "* precharge on and the clamps in standby, so that no gate swings onto vcl at the start"]
     lines.append(".ic v(xdut.pc)={vdd} " + " ".join("v(xdut.xslice%d.xclamp.stbyb)=0" % bit for bit in range(4)))
     lines += ["", "* settled standby levels of the clamp, source lines, bitlines and dl"]
+    lines += decoupling_ics("%g" % level)
     for bit in range(4):
         lines.append(".ic v(xdut.xslice%d.vcl)=%g v(xdut.sl%d)=%g v(xdut.dl%d)=%g v(xdut.dlb%d)=%g"
                      % (bit, level, bit, level, bit, level, bit, level))
@@ -422,17 +434,171 @@ def wake_bench(corner):
     return lines
 
 
+def vcl_levels(cycles, name):
+    """vcl of every slice 0.2 ns before the edge of each listed cycle, as name<cycle>_<bit>."""
+    lines = []
+    for index in cycles:
+        lines.append("let at = %g + %d*tclk - 0.2e-9" % (START, index))
+        for bit in range(4):
+            lines.append("meas tran %s%d_%d find v(xdut.xslice%d.vcl) at=$&at" % (name, index, bit, bit))
+    return lines
+
+
+def powerup_bench():
+    """Power-up with slp = 0 and the clock running, POWERUP_IDLE cycles of men = 0 after the
+    supplies settle, then four reads of the power-up state, one a column."""
+    words = [word(15, 0), word(11, 1), word(5, 2), word(1, 3)]
+    ramp = 6
+    cycles = [nop() for _ in range(ramp + POWERUP_IDLE)]
+    first = len(cycles)
+    cycles += [read(address, checkerboard_word(address)) for address in words]
+    cycles += [nop()]
+    stop = "%g+%d*tclk" % (START, len(cycles))
+    lines = header("Power-up of the 64x4 macro with slp at 0, idle cycles and reads",
+                   cycles, supply="{%g+5*tclk}" % START)
+    lines += power_up_imbalance()
+    lines += ["", ".save v(q0) v(q1) v(q2) v(q3) " + " ".join("v(xdut.xslice%d.vcl)" % bit for bit in range(4)),
+              "", ".control", "let tstop = %s" % stop, "tran 1n $&tstop", "let vdd = vsupply"]
+    lines += sample_times(cycles)
+    lines += read_checks(cycles, "errors")
+    lines += vcl_levels(range(ramp, len(cycles)), "vcl")
+    lines += ["let vcl_read = 0"]
+    lines += larger("vcl_read", "max(vcl%d_0, vcl%d_1)" % (first, first))
+    lines += larger("vcl_read", "max(vcl%d_2, vcl%d_3)" % (first, first))
+    lines += ["let vcl_end = vcl%d_0" % (len(cycles) - 1)]
+    lines += ["echo \"errors = $&errors\"", "echo \"vcl_first_read_v = $&vcl_read\"",
+              "echo \"vcl_last_edge_v = $&vcl_end\"", ".endc", ".end"]
+    return lines
+
+
+def burst_bench():
+    """Six one-cycle standbys as close together as ctrl allows: slp falls for the wake cycle
+    alone and is 1 again while ctrl holds standby off. Two reads of opposite values follow the
+    last wake cycle; vcl at the first read against the last edge before the burst."""
+    words = [word(15, 0), word(11, 1)]
+    cycles = [nop() for _ in range(BURST_SETTLE)]
+    before = len(cycles) - 1
+    for burst in range(6):
+        cycles += [nop(slp=1), nop()]
+        if burst < 5:
+            cycles += [nop(slp=1) for _ in range(STANDBY_HOLD)]
+    first = len(cycles)
+    cycles += [read(address, checkerboard_word(address)) for address in words]
+    stop = "%g+%d*tclk" % (START, len(cycles))
+    lines = header("Burst of one-cycle standbys of the 64x4 macro", cycles)
+    lines += checkerboard()
+    lines += registers_awake()
+    lines += ["", "* precharge on and the clamps awake, so that the source lines do not spill onto vcl at the start"]
+    lines.append(".ic v(xdut.pc)={vdd} " + " ".join("v(xdut.xslice%d.xclamp.stbyb)={vdd}" % bit for bit in range(4)))
+    lines += ["", "* slices awake just under the idle vcl of ss, so that vcl settles from below and the rise errs high"]
+    lines += decoupling_ics("{vdd-0.59}")
+    for bit in range(4):
+        lines.append(".ic v(xdut.xslice%d.vcl)={vdd-0.59} v(xdut.sl%d)={vdd} v(xdut.dl%d)={vdd-0.59} v(xdut.dlb%d)={vdd-0.59}"
+                     % (bit, bit, bit, bit))
+    for start in range(0, 16, 4):
+        lines.append(".ic " + " ".join("v(xdut.bl%d)={vdd-0.59} v(xdut.blb%d)={vdd-0.59}" % (line, line)
+                                        for line in range(start, start + 4)))
+    lines += ["", ".save v(q0) v(q1) v(q2) v(q3) " + " ".join("v(xdut.xslice%d.vcl)" % bit for bit in range(4)),
+              SENSE_SAVE, "", ".control", "let tstop = %s" % stop, "tran 200p $&tstop uic", "let vdd = vsupply"]
+    lines += sample_times(cycles)
+    lines += read_checks(cycles, "errors")
+    lines += firing_checks(cycles, "unresolved")
+    lines += vcl_levels(range(2, len(cycles)), "vcl")
+    lines += ["let rise = -1"]
+    for bit in range(4):
+        lines += larger("rise", "vcl%d_%d - vcl%d_%d" % (first, bit, before, bit))
+    lines += ["let vcl_rise_mv = rise * 1e3",
+              "echo \"errors = $&errors\"", "echo \"unresolved = $&unresolved\"",
+              "echo \"vcl_rise_mv = $&vcl_rise_mv\"", "echo \"vcl_before_v = $&vcl%d_0\"" % before,
+              "echo \"vcl_first_read_v = $&vcl%d_0\"" % first, ".endc", ".end"]
+    return lines
+
+
+def trim_wake_bench(corner):
+    """Trim mode entered with the wake from a settled standby (the wake benches' start), then
+    TRIM_FIRINGS firings at the mid code; vcl of every slice when sae rises in each firing,
+    against its mean over the last five firings."""
+    level = SETTLED_STANDBY[corner]
+    cycles = [nop(slp=1) for _ in range(4)]
+    cycles += [dict(nop(), trm=1) for _ in range(1 + TRIM_FIRINGS)]
+    firings = list(range(5, len(cycles)))
+    stop = "%g+%d*tclk" % (START, len(cycles))
+
+    lines = header("Trim mode from the wake of the 64x4 macro after a long standby at %s" % corner, cycles)
+    lines += cell_ics("* checkerboard in standby: 1 nodes on the settled source line",
+                      lambda value: (("%g" % level, "0") if value else ("0", "%g" % level)))
+    lines += registers_in_standby()
+    lines += ["", "* precharge on and the clamps in standby, so that no gate swings onto vcl at the start"]
+    lines.append(".ic v(xdut.pc)={vdd} " + " ".join("v(xdut.xslice%d.xclamp.stbyb)=0" % bit for bit in range(4)))
+    lines += ["", "* settled standby levels of the clamp, source lines, bitlines and dl"]
+    lines += decoupling_ics("%g" % level)
+    for bit in range(4):
+        lines.append(".ic v(xdut.xslice%d.vcl)=%g v(xdut.sl%d)=%g v(xdut.dl%d)=%g v(xdut.dlb%d)=%g"
+                     % (bit, level, bit, level, bit, level, bit, level))
+    for start in range(0, 16, 4):
+        lines.append(".ic " + " ".join("v(xdut.bl%d)=%g v(xdut.blb%d)=%g" % (line, level, line, level)
+                                        for line in range(start, start + 4)))
+    lines += ["", ".save v(xdut.sae) " + " ".join("v(xdut.xslice%d.vcl)" % bit for bit in range(4)),
+              "", ".control", "let tstop = %s" % stop, "tran 200p $&tstop uic", "let vdd = vsupply",
+              "let half = vdd/2", "let tolerance = %g" % TRIM_SETTLE_TOLERANCE]
+    for index in firings:
+        lines.append("meas tran fire%d when v(xdut.sae)=$&half rise=1 td=%g+%d*tclk" % (index, START, index))
+        for bit in range(4):
+            lines.append("meas tran vcl%d_%d find v(xdut.xslice%d.vcl) at=$&fire%d" % (index, bit, bit, index))
+    lines += ["let settle = 0", "let first_mv = 0"]
+    for bit in range(4):
+        tail = " + ".join("vcl%d_%d" % (index, bit) for index in firings[-5:])
+        lines.append("let settled%d = (%s)/5" % (bit, tail))
+        lines.append("echo \"vcl_settled_%d_v = $&settled%d\"" % (bit, bit))
+        lines += larger("first_mv", "abs(vcl%d_%d - settled%d)*1e3" % (firings[0], bit, bit))
+        for count, index in enumerate(firings, 1):
+            lines.append("if abs(vcl%d_%d - settled%d) > tolerance" % (index, bit, bit))
+            lines += ["  " + line for line in larger("settle", "%d" % count)]
+            lines.append("end")
+    lines += ["echo \"first_firing_off_mv = $&first_mv\"", "echo \"settle_firings = $&settle\"",
+              ".endc", ".end"]
+    return lines
+
+
 def registers_in_standby():
     """.ic on the stby and prev flip-flops (kit dfrbpq_1: slave node net5 drives Q through net1,
     master net6 and net4, clock phases clkneg and clkpos) holding 1 with the clock low, so the
     macro is in standby from the first instant: from 0 V they would read awake until the first
-    edge, and the source lines would charge to vdda and spill onto vcl."""
-    lines = ["", "* stby and prev registered as 1 with the clock low"]
+    edge, and the source lines would charge to vdda and spill onto vcl. woke holds 0, since a 1
+    would hold standby off at the first edge."""
+    lines = ["", "* stby and prev registered as 1 and woke as 0 with the clock low"]
     for flop, output in (("xstby", "xdut.stby"), ("xprev", "xdut.xctrl.prev")):
         node = "xdut.xctrl.%s." % flop
         lines.append(".ic v(%s)={vdd} v(%snet5)={vdd} v(%snet2)=0 v(%snet1)=0 v(%snet6)=0 v(%snet4)={vdd} "
                      "v(%sclkneg)={vdd} v(%sclkpos)=0 v(%sDb)=0"
                      % (output, node, node, node, node, node, node, node, node))
+    lines.append(flop_holding_zero("xwoke", "xdut.xctrl.woke"))
+    return lines
+
+
+def decoupling_ics(level):
+    """.ic lines that start each slice's vcl MIM at level: with uic the capacitor takes its start
+    from the .ic of both its nodes, the kit's internal node behind its series resistor and vdda,
+    and without them it starts uncharged and holds vcl at vdda."""
+    lines = [".ic v(vdda)={vdd}"]
+    for bit in range(4):
+        lines.append(".ic v(xdut.xslice%d.xdc.1)=%s" % (bit, level))
+    return lines
+
+
+def flop_holding_zero(flop, output):
+    """.ic of a kit dfrbpq_1 in ctrl holding 0 with the clock low."""
+    node = "xdut.xctrl.%s." % flop
+    return (".ic v(%s)=0 v(%snet5)=0 v(%snet2)={vdd} v(%snet1)={vdd} v(%snet6)={vdd} v(%snet4)=0 "
+            "v(%sclkneg)={vdd} v(%sclkpos)=0" % (output, node, node, node, node, node, node, node))
+
+
+def registers_awake():
+    """.ic on the stby, prev and woke flip-flops holding 0 with the clock low, as registers_in_standby
+    holds 1, so that the macro is awake from the first instant."""
+    lines = ["", "* stby, prev and woke registered as 0 with the clock low"]
+    for flop, output in (("xstby", "xdut.stby"), ("xprev", "xdut.xctrl.prev"), ("xwoke", "xdut.xctrl.woke")):
+        lines.append(flop_holding_zero(flop, output))
     return lines
 
 
@@ -446,8 +612,10 @@ def checkerboard_word(address):
 def main():
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
     builds = [("march", march), ("march64", lambda: march(all_words=True)),
-              ("read", read_bench), ("standby", standby_bench), ("startup", startup_bench)]
+              ("read", read_bench), ("standby", standby_bench), ("startup", startup_bench),
+              ("powerup", powerup_bench), ("burst", burst_bench)]
     builds += [("wake_%s" % corner, lambda corner=corner: wake_bench(corner)) for corner in sorted(LONG_STANDBY)]
+    builds += [("blocks/trim_wake_%s" % corner, lambda corner=corner: trim_wake_bench(corner)) for corner in ("tt", "ff")]
     for name, build in builds:
         path = os.path.join(root, "benches", name + ".sp")
         with open(path, "w") as handle:

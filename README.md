@@ -59,9 +59,12 @@ are on the extracted slice. Worst is the worst corner of those listed.
 | offset before trim, mid code, 20 seeds | reported | -9.5 to +8.8 mV | ff | tt ss ff sf fs | reported |
 | trim step at ff, 85 C (trim_step_ff, project row) | at most 3.2 mV | 2.75 mV | ff | ff | met |
 | input-referred noise, estimate (input_noise) | at most 0.8 mV rms | 0.188 mV rms | ss, 85 C | ss, 85 C | met, and the 0.5 mV stretch |
-| array standby current (standby_current) | at most 200 nA | 180.5 nA | ff | ff | met |
+| array standby current (standby_current) | at most 200 nA | 180.5 nA | ff | ff | met; 180.5 nA in the `signoff sim` run of the commit "Standby held off for two cycles after a wake ..." |
 | start-up errors (startup) | 0 | 0 bits | all | tt ss ff sf fs | met |
-| wake from a settled standby (wake_*_errors) | 0 | 0 bits | all | ss sf fs ff | met |
+| wake from a settled standby (wake_*_errors) | 0 | 0 bits | all | ss sf fs ff | met; also in the `signoff sim` runs of the commit "Wake decks start the vcl MIM at the settled standby level", which corrected their start (doc/notes/long-standby.md), 0 unresolved |
+| power-up with slp at 0, 20 cycles of men = 0 (powerup_errors, project row) | 0 | 0 bits | all | ss sf | met on the schematic (`signoff sim` runs of the commit "Standby held off for two cycles after a wake ..."; `vcl` at the first read 0.538 V at ss, 0.613 V at sf) |
+| six one-cycle standbys in a row (burst_errors, burst_unresolved, project rows) | 0 | 0 bits, 0 firings | ss | ss | met on the schematic (same runs) |
+| `vcl` at the first read after them, above its awake level (burst_vcl_rise, project row) | at most 60 mV | 51.4 mV | ss | ss | met on the schematic (same runs) |
 | bitcell read margin, mean less three sigma of 20 seeds (cell_read_margin) | at least 100 mV | 177.5 mV | fs | fs | met |
 | bitcell write margin, mean less three sigma of 20 seeds (cell_write_margin) | at least 50 mV | 80.7 mV | sf | sf | met |
 | model agreement (model_agreement) | | not built | | | pending |
@@ -91,7 +94,7 @@ tt 2.17, ff 1.84 mV; a read after q = 1 and a read after q = 0 differ by at most
 | a[5:0] | in | address; a[5:2] row, a[1:0] column within each bit's group of four |
 | d[3:0] | in | write data |
 | q[3:0] | out | read data; holds until the next read or trim firing |
-| slp | in | standby; registered, acted on at the cycle boundary with the word lines low. Accesses are ignored while the registered slp is 1 and in the wake cycle after it falls. The clock may stop during standby |
+| slp | in | standby; registered, acted on at the cycle boundary with the word lines low. Accesses are ignored while the registered slp is 1, in the wake cycle after it falls, and in every cycle that registers slp = 1. A wake cycle is followed by at least two awake cycles: slp = 1 at their edges blocks accesses but starts standby only at the edge after them, and is dropped if it has fallen by then. The clock may stop during standby |
 | trm | in | trim mode, registered. Each cycle fires all four sense amplifiers onto q as a read with the word lines off: precharge holds the inputs at `vcl` until the window opens, then releases them, and they float on dl and the bitline pair that a[1:0] selects while the amplifiers decide |
 | tc0..tc3[3:0] | in | trim code of each sense amplifier, offset binary, not registered: it reaches the sense amplifier directly, so the code present during a cycle's sense enable decides that cycle's q. Change tc only while clk is low and before the rising edge of the cycle that fires on it, and read q in that same cycle |
 | vdd | supply | periphery |
@@ -100,8 +103,18 @@ tt 2.17, ff 1.84 mV; a read after q = 1 and a read after q = 0 differ by at most
 
 In SPICE the buses are separate pins: `sram64x4 clk men wen a5 .. a0 d3 .. d0 q3 .. q0 slp trm
 tc0_3 .. tc0_0 tc1_3 .. tc3_0 vdd vdda vss`. Raising a trim code moves the decision towards
-q = 0. After power-up the input registers hold no defined value until the first rising edge, so
-start with at least two cycles of men = 0.
+q = 0. After power-up the input registers hold no defined value until the first rising edge.
+Power up in one of two ways:
+
+| Power-up | Rule | Bench |
+|---|---|---|
+| through standby | hold slp at 1 through the supply ramp and three rising edges of clk, then lower it; the wake cycle pulls `vcl` down | startup |
+| awake | hold slp at 0 and give at least 20 cycles of men = 0 after the supplies settle before the first access | powerup |
+
+The supply ramp lifts `vcl` to near vdda through its 1 pF MIM, and while the macro is awake only
+the 3 uA bleed brings it down, about 25 mV a cycle. After the 20 cycles `vcl` was 0.538 V at ss
+and 0.613 V at sf at the first read, 22 mV and 2 mV above its idle level (powerup bench,
+`signoff sim`, schematic; doc/notes/power-up-slp0.md).
 
 ## Trim sequencer
 
@@ -142,10 +155,13 @@ rst and run arrive at most 2.0 ns after the rising edge. Every delay is derated 
    In standby and in the wake cycle nothing fires and q keeps its last value, while the sequencer
    still counts the cycles. Raise run and hold it. At the next falling edge the sequencer raises
    trm, and the macro fires all four amplifiers at every rising edge from the next one on.
-3. The first 20 firings (SETTLE, 200 ns at 100 MHz) are not counted, because `vcl` needs up to
-   about 180 ns to settle after trm rises and after a wake (design review H3, from the waveforms
-   of a short macro deck at ss). A slice run that measures this settling from a wake at tt and ff
-   is not yet made, so the number can change with it.
+3. The first 20 firings (SETTLE, 200 ns at 100 MHz) are not counted, because after a wake `vcl`
+   is under its level in trim mode (33 mV at tt and 121 mV at ff at the first firing). Entering
+   trim mode with the wake from a settled standby, the macro's `vcl` was more than 2 mV from its
+   settled trim-mode level for the first 8 firings at tt and the first 10 at ff, and within 2 mV
+   from then on (`trim_wake_tt` and `trim_wake_ff` in benches/blocks/trim_wake.toml,
+   `signoff sim`, schematic). 2 mV moves a decision by at most a twentieth of a step
+   (doc/notes/trim-wake-settle.md). Settling after trm rises from idle cycles was not run.
 4. Each bit, from bit 3 down, is tried by setting it on the code found so far. Five firings
    (VOTES) are made at that trial code, and the bit is kept where most of them give q = 1, since
    raising a code moves the decision towards q = 0. The half-step load that the macro adds in trim
@@ -197,12 +213,16 @@ and reset test, `make flow` takes the sequencer through the OpenROAD flow into b
 | standby | whole macro from a start in standby, clock stopped, 20 us; means of the vdda current over 18-19 us and 19-20 us | array_na, window_change_pct, periphery_na |
 | startup | whole macro: supply ramp into standby, wake, write, read, slp raised inside a read, 0.2 us of standby with the clock stopped, wake and read back | errors |
 | wake_ss, wake_sf, wake_fs, wake_ff | whole macro started in standby at the levels that a long standby settles to at the corner (doc/notes/long-standby.md), wake, sixteen words read | errors, unresolved |
+| powerup | whole macro: supply ramp with slp at 0 and the clock running, 20 cycles of men = 0, four words of the power-up state read at once; at ss and sf | errors, vcl_first_read_v |
+| burst | whole macro awake at ss: six standbys as close together as ctrl allows (slp low for each wake cycle alone), two reads right after | errors, unresolved, vcl_rise_mv (vcl at the first read above its awake level) |
 | cell | bitcells under mismatch: N-curve read margin with the word line high and the bitlines at `vcl`, and the dl level at which a cell flips when written through a slice's mux | read_svnm_mv, write_margin_mv |
 | vt | single devices: Vt against length and body bias, clamp diode Vsg | vt_*, vsg_* |
 | sequencer | cocotb tests of the trim sequencer on Icarus Verilog around a model of the four comparators (offsets of either sign, on step boundaries and beyond the range, seeded noise, random unresolved firings, q settling 1.5 ns and 4.0 ns after the edge, run dropped while settling, while voting, on a bit's last vote and on the final vote, reset in a search, a second search), each search replayed through the Python search, at VOTES 5 and SETTLE 20 and at VOTES 3 and SETTLE 0; then the reset test | tests, failures, reset_unknown |
 | flow | the sequencer through Yosys (read_slang) and the OpenROAD flow on sg13g2_stdcell at 100 MHz; slacks from the routed SPEF, one Liberty corner a session; it stops after the final report, short of the flow's LVS target, which fails as installed | route_violations, setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns, hold_slack_fast_ns |
 
-The decks `march.sp`, `read.sp`, `standby.sp`, `startup.sp` and `wake_*.sp` are generated by
+The decks `march.sp`, `read.sp`, `standby.sp`, `startup.sp`, `powerup.sp`, `burst.sp`, `wake_*.sp`
+and `blocks/trim_wake_*.sp` (trim mode entered with the wake from a settled standby at tt and ff,
+outside CI: `signoff sim benches/blocks/trim_wake.toml trim_wake_tt --corner tt`) are generated by
 `tools/make_benches.py` from cycle tables, and `benches/blocks/energy_read.sp` (the read bench
 with one supply a block) by `tools/make_energy_bench.py`, which it calls; CI regenerates them and
 fails if they differ from the committed ones. Block benches used while sizing are in `benches/blocks/` with their own

@@ -85,3 +85,14 @@ gmin stepping and was stopped after 10 minutes.
 In the `.ci/run` of the commit "Unresolved-firing counts, bitcell margins under mismatch, wake
 benches from a settled standby" (schematic) the four wake benches read every word back with 0
 errors and no unresolved firing at ss, sf, fs and ff.
+
+Those decks set `vcl` by `.ic` but not the internal node of the kit's MIM or vdda, and with `uic`
+a capacitor takes its start from the `.ic` of both its nodes, so the MIM started uncharged and
+held `vcl` near vdda at the start. A 12 ns copy of wake_ss (`signoff sim`, ss,
+schematic) read `vcl` at 1.078 V at the start and 1.008 V after 11 ns. The decks now set both
+nodes (doc/notes/burst-standby.md), and the same copy reads 0.632 V at the start and 0.627 V
+after 11 ns. The sf run with extra probes above was not repeated.
+
+With that start, `signoff sim` of the four wake benches on the commit "Wake decks start the vcl
+MIM at the settled standby level" (schematic) read every word with no unresolved firing at ss,
+sf, fs and ff.

@@ -147,3 +147,20 @@ on the 8 cores, the earlier bench's with about 6, so they overstate its cost aga
 one. ss seed 1 took 90 s. ff seed 6 took 35 firings and 117 s, because two of its trials near the
 crossing were still undecided when sae fell at ff (sae high for about 1.0 ns there) and one
 search closed on the end of its bracket and ran again four times wider.
+
+## Power-up, burst and trim-wake benches
+
+The two benches added to CI with the standby hold-off run at the corners that their rows name.
+CPU times are from `/usr/bin/time` around `signoff sim`, one bench a core while other
+simulations ran on the machine.
+
+| Bench | Corners | Cycles | CPU a corner |
+|---|---|---|---|
+| powerup | ss, sf | 31 | 211 s (ss), 228 s (sf) |
+| burst | ss | 30 | 299 s |
+| trim_wake_tt, trim_wake_ff (benches/blocks, outside CI) | tt, ff | 45 | 791 s (tt), 858 s (ff) |
+
+Together the CI benches add about 12 CPU-minutes, about a minute and a half of a run on 8 cores.
+The burst bench's standby and wake cycles cost about three times an idle cycle, and it was cut
+from four reads to two and from eight settling cycles to four to stay near 5 minutes.
+
