@@ -356,3 +356,104 @@ each shown on a patched copy or worked through the netlist.
      - Minor (documentation); a search under slp = 1 gives wrong codes.
      - The procedure requires slp = 0 and the macro awake before run rises and until done.
      - Not simulated; the procedure in README.md.
+
+Review of the sense path and the drawn slice
+--------------------------------------------
+
+The macro of the commit "Design review G8 and slice layout note ..." was read from its netlists
+and notes by a reviewer who had no part in it, and a short macro deck was run at ss, 1.08 V, 0 C
+(schematic, mid code, no mismatch: a write, a read, four trim-mode firings and a read) with its
+waveforms read. Each case below was checked against the netlists or the waveforms before it was
+kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - In trim mode acc = 0 kept pc high and the trim term kept pcd = pc, so the dl precharge
+       and equalizer held dl and dlb through the decision with no bitline attached, while reads
+       decide on dl and the bitline floating. At ss the sae kick lifted dl and dlb by 0.17 V and
+       the precharge pulled them back while the amplifier decided. The trim bench carried its
+       own copy of ctrl's window logic.
+     - Blocked residual_offset on the extracted slice.
+     - A trim firing is a read with the word lines off: the window drives pc and cse from w1
+       alone, pcd = pc and not sae in both modes, and the trim bench instantiates ctrl's window
+       block with the column decoder (doc/notes/trim-calibration.md).
+     - ``trim`` bench at five corners, rows residual_offset and trim_calibration; a
+       ``macro_trim`` block run at ss (pc, pcd and cs0 fall and rise in each trim firing, wle
+       stays at 0 V).
+   * - H2
+     - The word line waits 0.9 ns after pc is down, behind the delay gate on wlon, and the read
+       bench gives 3.80 ns at ss on the schematic, so the extraction (about 14 fF more on x1
+       and x2, a dl split of 84 mV against 205 mV at ss in the slice bench) has about 0.2 ns
+       left.
+     - Risks access_time on the extracted slice.
+     - Not fixed yet: the earlier word line, the shorter dout path for a read of 0 and the
+       cause of G7 remain open with the extraction in the macro benches.
+     - ``read`` bench at five corners (schematic).
+   * - H3
+     - vcl was not settled after a power-up with slp = 0 (the 1 pF MIM lifted it to 1.07 V at
+       ss and the bleed alone had brought it to 0.72 V by the first access 40 ns later), and
+       after a settled standby the wake cycle left vcl 62 mV under its awake level at tt and
+       123 mV at ff for about 180 ns, while the sequencer's SETTLE of 20 firings rested on an
+       estimate.
+     - Risked reads after power-up and residual_offset through the trim procedure.
+     - The port table gives two power-up rules (slp held at 1 through the ramp and three rising
+       edges, or 20 cycles of men = 0 with slp at 0). Entering trim mode with the wake, vcl was
+       within 2 mV of its settled level from the 9th firing at tt and the 11th at ff, so
+       SETTLE = 20 stands (doc/notes/power-up-slp0.md, doc/notes/trim-wake-settle.md).
+     - ``powerup`` bench at ss and sf (rows powerup_errors); ``trim_wake_tt`` and
+       ``trim_wake_ff`` in benches/blocks/trim_wake.toml, outside CI.
+   * - H4
+     - One-cycle standbys in a row ratcheted vcl up: at ss six of them, each with its wake
+       cycle, lifted it about 25 mV each, and the reads right after came with vcl 90 mV high.
+       Nothing bounded the climb short of the standby level.
+     - Risked reads after bursts of standby at ss.
+     - ctrl holds standby off in the wake cycle and the cycle after it, so every wake is
+       followed by at least two awake cycles; six standbys as close as ctrl allows now leave
+       vcl 51 mV over its awake level at the first read at ss (doc/notes/burst-standby.md).
+     - ``burst`` bench at ss (rows burst_errors, burst_unresolved, burst_vcl_rise).
+   * - H5
+     - The wake decks set only vcl by ``.ic``, and in the ``uic`` start the 1 pF MIM took its
+       charge from its internal node and vdda, so the decks began standby with vcl near vdda
+       (1.078 V at ss against the settled 0.631 V). Found while the burst bench was written.
+     - Left the wake benches on another start than they name.
+     - The decks set the MIM's internal node and vdda as well; the four wake benches read 0
+       errors before and after the correction (doc/notes/long-standby.md).
+     - ``wake_ss``, ``wake_sf``, ``wake_fs``, ``wake_ff``.
+   * - H6
+     - In near-balanced firings at ss so and sob both sat at 0.42 V for about 1 ns, under the
+       dout inverters' threshold, so q went 0, 1, 0 within the firing; its value at the clock
+       edge was right.
+     - Minor; a user sampling q early would see it.
+     - Not fixed. The access time is still taken at q's first crossing; taking it at the last
+       crossing and stating q's invalid window belong with the time-back work of H2 and the
+       datasheet.
+     - Not covered yet.
+   * - H7
+     - When sae fell in a read at ss, the 10 fF kick capacitors pulled dl0 to -30 mV and dlb0 to
+       0.28 V, and the dl precharge restores both from vcl, at an estimated 0.1 pJ a read on the
+       sae line and as much in the restore.
+     - Minor (read energy).
+     - Not changed; read_energy stays pending after its three recorded attempts.
+     - ``read`` bench (read_energy at tt).
+   * - H8
+     - men, wen, slp and trm reach the clock-gate latches through two or three gates, so d is
+       clocked one clock-gate delay after the address, and the port table states no setup or
+       hold for any pin.
+     - Minor (documentation).
+     - Not done yet; setup and hold of every input from a bench at ss and ff belong with the
+       datasheet.
+     - Not covered yet.
+   * - H9
+     - The wake pull-down lowers vcl under its awake level at tt and ff (0.639 V against
+       0.701 V at tt) and helps only at ss and sf.
+     - Minor; the trim procedure's settling covers it.
+     - Not changed; the trim-mode settling from a wake at tt and ff is measured (H3).
+     - ``trim_wake_tt`` and ``trim_wake_ff``.

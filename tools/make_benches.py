@@ -397,6 +397,26 @@ def startup_bench():
     return lines
 
 
+def settled_standby_ics(level):
+    """Initial conditions of a settled standby: the checkerboard with its 1 nodes on the source
+    line, the registers in standby, precharge on, and the clamp, source lines, bitlines, dl and
+    the vcl capacitor at the standby level."""
+    lines = cell_ics("* checkerboard in standby: 1 nodes on the settled source line",
+                     lambda value: (("%g" % level, "0") if value else ("0", "%g" % level)))
+    lines += registers_in_standby()
+    lines += ["", "* precharge on and the clamps in standby, so that no gate swings onto vcl at the start"]
+    lines.append(".ic v(xdut.pc)={vdd} " + " ".join("v(xdut.xslice%d.xclamp.stbyb)=0" % bit for bit in range(4)))
+    lines += ["", "* settled standby levels of the clamp, source lines, bitlines and dl"]
+    lines += decoupling_ics("%g" % level)
+    for bit in range(4):
+        lines.append(".ic v(xdut.xslice%d.vcl)=%g v(xdut.sl%d)=%g v(xdut.dl%d)=%g v(xdut.dlb%d)=%g"
+                     % (bit, level, bit, level, bit, level, bit, level))
+    for start in range(0, 16, 4):
+        lines.append(".ic " + " ".join("v(xdut.bl%d)=%g v(xdut.blb%d)=%g" % (line, level, line, level)
+                                        for line in range(start, start + 4)))
+    return lines
+
+
 def wake_bench(corner):
     """Wake from a standby that has settled: vcl, the source lines, the bitlines and dl start at
     the levels that a long clock-stopped standby reaches at the corner (LONG_STANDBY), the cells
@@ -412,19 +432,7 @@ def wake_bench(corner):
     stop = "%g+%d*tclk" % (START, len(cycles))
 
     lines = header("Wake of the 64x4 macro after a long standby at %s" % corner, cycles)
-    lines += cell_ics("* checkerboard in standby: 1 nodes on the settled source line",
-                      lambda value: (("%g" % level, "0") if value else ("0", "%g" % level)))
-    lines += registers_in_standby()
-    lines += ["", "* precharge on and the clamps in standby, so that no gate swings onto vcl at the start"]
-    lines.append(".ic v(xdut.pc)={vdd} " + " ".join("v(xdut.xslice%d.xclamp.stbyb)=0" % bit for bit in range(4)))
-    lines += ["", "* settled standby levels of the clamp, source lines, bitlines and dl"]
-    lines += decoupling_ics("%g" % level)
-    for bit in range(4):
-        lines.append(".ic v(xdut.xslice%d.vcl)=%g v(xdut.sl%d)=%g v(xdut.dl%d)=%g v(xdut.dlb%d)=%g"
-                     % (bit, level, bit, level, bit, level, bit, level))
-    for start in range(0, 16, 4):
-        lines.append(".ic " + " ".join("v(xdut.bl%d)=%g v(xdut.blb%d)=%g" % (line, level, line, level)
-                                        for line in range(start, start + 4)))
+    lines += settled_standby_ics(level)
     lines += ["", ".save v(q0) v(q1) v(q2) v(q3)", SENSE_SAVE, "", ".control",
               "let tstop = %s" % stop, "tran 200p $&tstop uic", "let vdd = vsupply"]
     lines += sample_times(cycles)
@@ -525,19 +533,7 @@ def trim_wake_bench(corner):
     stop = "%g+%d*tclk" % (START, len(cycles))
 
     lines = header("Trim mode from the wake of the 64x4 macro after a long standby at %s" % corner, cycles)
-    lines += cell_ics("* checkerboard in standby: 1 nodes on the settled source line",
-                      lambda value: (("%g" % level, "0") if value else ("0", "%g" % level)))
-    lines += registers_in_standby()
-    lines += ["", "* precharge on and the clamps in standby, so that no gate swings onto vcl at the start"]
-    lines.append(".ic v(xdut.pc)={vdd} " + " ".join("v(xdut.xslice%d.xclamp.stbyb)=0" % bit for bit in range(4)))
-    lines += ["", "* settled standby levels of the clamp, source lines, bitlines and dl"]
-    lines += decoupling_ics("%g" % level)
-    for bit in range(4):
-        lines.append(".ic v(xdut.xslice%d.vcl)=%g v(xdut.sl%d)=%g v(xdut.dl%d)=%g v(xdut.dlb%d)=%g"
-                     % (bit, level, bit, level, bit, level, bit, level))
-    for start in range(0, 16, 4):
-        lines.append(".ic " + " ".join("v(xdut.bl%d)=%g v(xdut.blb%d)=%g" % (line, level, line, level)
-                                        for line in range(start, start + 4)))
+    lines += settled_standby_ics(level)
     lines += ["", ".save v(xdut.sae) " + " ".join("v(xdut.xslice%d.vcl)" % bit for bit in range(4)),
               "", ".control", "let tstop = %s" % stop, "tran 200p $&tstop uic", "let vdd = vsupply",
               "let half = vdd/2", "let tolerance = %g" % TRIM_SETTLE_TOLERANCE]
