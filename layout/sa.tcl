@@ -95,8 +95,12 @@ make_device sa_reset   pmos {w 0.5 l 0.13 nf 1 topc 1 botc 1}
 make_device sa_reset_x pmos {w 0.5 l 0.13 nf 1 topc 1 botc 0}
 make_device sa_invp    pmos {w 0.3 l 0.13 nf 1 topc 0 botc 0}
 make_device sa_invn    nmos {w 0.15 l 0.13 nf 1 topc 0 botc 0}
-make_device sa_unit26  pmos {w 0.26 l 0.13 nf 2 topc 0 botc 0}
-make_device sa_unit15  pmos {w 0.15 l 0.13 nf 2 topc 0 botc 0}
+# Trim unit switches: node a wide, node b at the minimum width
+set unit_width(a) 0.52
+set unit_width(b) 0.15
+foreach kind {a b} {
+    make_device sa_unit_$kind pmos [list w $unit_width($kind) l 0.13 nf 2 topc 0 botc 0]
+}
 make_device sa_hold    pmos {w 0.15 l 0.13 nf 1 topc 0 botc 1}
 
 load sa_cap -silent
@@ -138,22 +142,41 @@ set y_inv_p 2.6
 set y_vdd0 3.6
 set y_vdd1 10.3
 
-# Trim groups from the bottom: name, width, units, left gate, right gate
+# Trim groups from the bottom: name, node, units, left gate, right gate
 set groups {
-    {ta 0.26 1 vdd trimb}
-    {0a 0.26 1 tc0b tc0}
-    {0b 0.15 1 tc0 tc0b}
-    {1a 0.26 2 tc1b tc1}
-    {1b 0.15 2 tc1 tc1b}
-    {2a 0.26 4 tc2b tc2}
-    {2b 0.15 4 tc2 tc2b}
-    {3a 0.26 8 tc3b tc3}
-    {3b 0.15 8 tc3 tc3b}
-    {tb 0.15 1 trimb vdd}
+    {ta a 1 vdd trimb}
+    {0a a 1 tc0b tc0}
+    {0b b 1 tc0 tc0b}
+    {1a a 2 tc1b tc1}
+    {1b b 2 tc1 tc1b}
+    {2a a 4 tc2b tc2}
+    {2b b 4 tc2 tc2b}
+    {3a a 8 tc3b tc3}
+    {3b b 8 tc3 tc3b}
+    {tb b 1 trimb vdd}
 }
-set unit_pitch 0.52
+
+# Space the strips and groups for the width of each
+# A strip wider than 0.26 um moves its neighbours and its gate contacts out by its extra width,
+# so every clearance stays that of the 0.26 um strip.
+proc unit_extra {kind} {
+    global unit_width
+    return [expr {max($unit_width($kind) - 0.26, 0.0) / 2.0}]
+}
+proc unit_pitch {kind} {
+    return [expr {0.52 + 2.0 * [unit_extra $kind]}]
+}
+# The generator widens a strip under 0.3 um at its contacts and spaces the gates further out
+proc unit_gate_x {kind} {
+    global unit_width
+    return [expr {$unit_width($kind) < 0.3 ? 0.285 : 0.255}]
+}
+proc unit_contact_x {kind} {
+    global unit_width
+    return [expr {$unit_width($kind) < 0.3 ? 0.57 : 0.51}]
+}
 set group_gap 1.12
-set y_first_unit 12.4
+set y_first_unit [expr {12.4 + [unit_extra a]}]
 
 # Place the inverters for the code bits and trim
 puts "sa: inverters"
@@ -190,16 +213,18 @@ set contact_rows {}
 set y $y_first_unit
 set first_group 1
 foreach group $groups {
-    lassign $group name width count left_net right_net
+    lassign $group name kind count left_net right_net
+    set extra [unit_extra $kind]
     if {!$first_group} {
-        set y [expr {$y + $group_gap}]
+        set y [expr {$y + $group_gap + $extra_before + $extra}]
     }
     set first_group 0
+    set extra_before $extra
     set y_start $y
-    set cell [expr {$width > 0.2 ? "sa_unit26" : "sa_unit15"}]
+    set cell sa_unit_$kind
     for {set i 0} {$i < $count} {incr i} {
         if {$i > 0} {
-            set y [expr {$y + $unit_pitch}]
+            set y [expr {$y + [unit_pitch $kind]}]
         }
         place $cell 0 $y
         # Widen the floating unit node contact to the metal1 minimum area
@@ -213,8 +238,8 @@ foreach group $groups {
                 hline m1 [expr {$side * 0.6}] [expr {$side * ($x_node_bus + 0.15)}] $y 0.16
                 via 1 [expr {$side * $x_node_bus}] $y
             } else {
-                via 1 [expr {$side * 0.57}] $y
-                hline m2 [expr {$side * 0.57}] [expr {$side * $x_node_bus}] $y 0.2
+                via 1 [expr {$side * [unit_contact_x $kind]}] $y
+                hline m2 [expr {$side * [unit_contact_x $kind]}] [expr {$side * $x_node_bus}] $y 0.2
             }
         }
         set unit_y($name) $y
@@ -225,17 +250,22 @@ foreach group $groups {
     # The last group then mirrors the first about the middle of the array, so that its trimb
     # row sees the same neighbours as the first group's.
     if {$name eq "tb"} {
-        set y_gate [expr {$y_end + 0.45}]
-        set y_far [expr {$y_start - 0.255}]
+        set y_gate [expr {$y_end + 0.45 + $extra}]
+        set y_far [expr {$y_start - 0.255 - $extra}]
+    } elseif {$name eq "ta"} {
+        # Bring the trimb row of a wide first group as near its strip as the contacts allow,
+        # because x2 sees it where x1 sees the trimb row of tb, which is 0.15 um wide
+        set y_gate [expr {$y_start - 0.45 - max($extra - 0.1, 0.0)}]
+        set y_far [expr {$y_end + 0.255 + $extra}]
     } else {
-        set y_gate [expr {$y_start - 0.45}]
-        set y_far [expr {$y_end + 0.255}]
+        set y_gate [expr {$y_start - 0.45 - $extra}]
+        set y_far [expr {$y_end + 0.255 + $extra}]
     }
     foreach side {-1 1} net [list $left_net $right_net] {
-        set x [expr {$side * 0.285}]
+        set x [expr {$side * [unit_gate_x $kind]}]
         poly_contact $x $y_gate
         vline poly $x $y_gate $y_far 0.13
-        lappend contact_rows [list $side $net $y_gate 0.155]
+        lappend contact_rows [list $side $net $y_gate [expr {[unit_gate_x $kind] - 0.13}]]
     }
 }
 set y_top_unit $y_end
@@ -249,8 +279,8 @@ foreach side {-1 1} {
 }
 
 # Hold the half-step nodes at vdd while trim is low
-set y_hold_low [expr {$y_first_unit - 1.1}]
-set y_hold_high [expr {$y_top_unit + 1.1}]
+set y_hold_low [expr {$y_first_unit - 1.1 - [unit_extra a]}]
+set y_hold_high [expr {$y_top_unit + 1.1 + [unit_extra b]}]
 set y_vdd2 [expr {$y_hold_high + 1.0}]
 place sa_hold 0 [expr {$y_hold_low - 0.135}]
 place sa_hold 0 [expr {$y_hold_high + 0.135}] v

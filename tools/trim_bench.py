@@ -46,6 +46,10 @@ BEFORE_ITERATIONS = 4
 HISTORY_CURRENT = 5.0e-6
 MID_CODE = 8
 STEP_CODES = (4, 12)
+# codes 4 and 12 sit 3.5 and 4.5 steps from the centre, beyond +-5 uA (+-10.6 mV at ff, 85 C)
+# once the step nears 3 mV there, so their searches run on twice the range, one iteration more
+STEP_RANGE = 10.0e-6
+STEP_ITERATIONS = ITERATIONS + 1
 DECIDED_V = 0.3
 # sae stays high until the delay chain clears after the word line, about 2.4 ns at ss; a firing
 # is read just before sae falls, and the transient pauses this long after sae rises
@@ -449,8 +453,8 @@ def measure_steps(bench, temp):
             figures += [(name.replace("27c", "corner"), value) for name, value in list(figures)]
             break
         figures.append(("vcl_trim_%s" % label, bench.start(kelvin, True, MID_CODE)[2]))
-        low, vcl_sae, _ = bench.offset(STEP_CODES[0], 1)
-        high = bench.offset(STEP_CODES[1], 1)[0]
+        low, vcl_sae, _ = bench.offset(STEP_CODES[0], 1, span=STEP_RANGE, iterations=STEP_ITERATIONS)
+        high = bench.offset(STEP_CODES[1], 1, span=STEP_RANGE, iterations=STEP_ITERATIONS)[0]
         step = (high - low) / (STEP_CODES[1] - STEP_CODES[0])
         figures.append(("vcl_sae_%s" % label, vcl_sae))
         figures.append(("step_%s_mv" % label, step * 1e3))

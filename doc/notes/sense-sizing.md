@@ -13,7 +13,7 @@ below are the ones in the tree.
 | latch PMOS | 1u/0.26u | reaches the input at 0.13 mV a mV or less |
 | tail | 4u/0.13u | a 1u tail cuts the latch share at ff by a fifth and slows ss by a third |
 | kickback capacitors | MIM 2.6 um by 2.6 um, about 10 fF | read at ss within its budget, no threshold to mismatch (doc/notes/slice-sense-kickback.md) |
-| trim unit | 0.26u and 0.15u switched nodes | step of about 3 mV at ff, 85 C, with the MIM kickback and the new dout |
+| trim unit | 0.52u and 0.15u switched nodes | sized on the extracted slice (doc/notes/slice-trim-extracted.md); 0.26u gave about 3 mV at ff, 85 C on the schematic |
 | half-step unit | one unit with its second switches held off | exactly half a step |
 
 ## Offset sensitivities

@@ -1,9 +1,9 @@
 # Drawn slice
 
 The read slice is drawn by two Magic Tcl scripts from the kit's device generators: layout/sa.tcl
-draws the sense amplifier (cell `sa`, 19.24 um x 60.67 um) and layout/slice.tcl draws the clamp,
+draws the sense amplifier (cell `sa`, 19.24 um x 64.83 um) and layout/slice.tcl draws the clamp,
 the four precharge-and-hold columns, the pcd gate, the mux, the 1 pF MIM over the columns and
-places `sa` as the subcell xsa (cell `slice`, 30.0 um x 105.62 um, 3168.6 um2). `make layout`
+places `sa` as the subcell xsa (cell `slice`, 30.0 um x 109.78 um, 3293.4 um2). `make layout`
 runs both into build/layout/. signoff/slice.toml (kind analog) checks DRC, LVS and extraction and
 holds one row on the extracted slice alone, slice_dl_split (split of dl and dlb at sense enable,
 at least 50 mV), with benches/blocks/slice_read.sp, whose 64 column cells are the bitcell
@@ -24,7 +24,8 @@ each gate. In each row the outer drains join on Metal2 and the inner drains on M
 tail line runs on the far side of the row.
 
 Each trim unit is one PMOS strip across the axis (x1, switch, unit node, switch, x2), at a pitch
-of 0.52 um. The x contacts of the strips join Metal2 buses 1.05 um either side of the axis, which
+of 0.52 um for the 0.15u node b strips and 0.78 um for the 0.52u node a strips
+(doc/notes/slice-trim-extracted.md). The x contacts of the strips join Metal2 buses 1.05 um either side of the axis, which
 rise at the top of the array to Metal3 trunks 1.345 um either side of the axis. The trunks take
 in the x reset drains and the latch sources and end in the upper pair row. Inside a trim group
 the via sits on the bus, reached by a Metal1 arm, so that the via landings of x1 and x2 do not
@@ -125,7 +126,8 @@ These variants were extracted on the way to this drawing and were not kept as th
 | same | systematic offset at 27 C / 85 C | 0.10 / -0.08 mV | -1.6 / -2.9 mV |
 
 The dl split falls because the drawn dl and dlb carry about 36 fF of wire each, with their
-shields. The trimstep bench has not been run on this drawing.
+shields. The figures above are for the 0.26u trim units, and doc/notes/slice-trim-extracted.md
+has the trimstep figures of this drawing and the wider units.
 
 ## Why sa was redrawn
 
@@ -145,7 +147,6 @@ with 2.4 fF between them dilutes the trim units, and unequal couplings of inp, i
 switching nets give an offset that drifts with temperature. This drawing equalises those
 couplings and takes a third off the x1 and x2 loads.
 
-Before the extraction goes into the macro benches, you still need to rerun the trimstep bench on
-this drawing and size the trim units on the extracted step, so that the range at ss covers the
-offsets before trim. Until then renfold.toml keeps the slice's schematic, and the rows that ask
-for the extracted slice are met on the schematic only.
+The trim units are now sized on the extracted step (doc/notes/slice-trim-extracted.md).
+renfold.toml still keeps the slice's schematic, and the rows that ask for the extracted slice are
+met on the schematic only.
