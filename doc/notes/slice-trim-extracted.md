@@ -101,7 +101,7 @@ under its 3 mV.
 | ff | 2.80 mV | 3.12 mV | -3.47 mV | -3.86 mV | 1.42 mV | 1.62 mV |
 | tt | 1.85 mV | 1.85 mV | -2.51 mV | -2.51 mV | 0.96 mV | 0.96 mV |
 | sf | 1.34 mV | 1.20 mV | -1.92 mV | -1.81 mV | 0.66 mV | 0.65 mV |
-| fs | FS |
+| fs | 1.35 mV | 1.67 mV | -1.93 mV | -2.15 mV | 0.70 mV | 0.92 mV |
 
 All are extracted, from `signoff sim signoff/explore.toml trimstep --corner C -j 1` on this
 drawing (ss, tt and ff on a build copy that is identical to it). The runs of the 0.49u and 0.52u
