@@ -24,10 +24,10 @@ layout-png: layout
 	$(SIGNOFF) extract signoff/slice.toml slice
 	$(KLAYOUT_PYTHON) tools/layout_png.py build/extracted/slice.gds doc/slice-layout.png --width 240
 
-march: benches
+march: benches layout
 	$(SIGNOFF) sim signoff/renfold.toml march --corner $(CORNER) --out build/march/$(CORNER)
 
-march64: benches
+march64: benches layout
 	$(SIGNOFF) sim benches/march64.toml march64 --corner $(CORNER) --out build/march64/$(CORNER)
 
 test:
@@ -39,7 +39,7 @@ sequencer:
 flow:
 	bash flow/run.sh
 
-bench:
+bench: layout
 	$(SIGNOFF) sim signoff/renfold.toml $(BENCH) --corner $(CORNER) --out build/bench/$(BENCH)/$(CORNER)
 
 signoff: layout

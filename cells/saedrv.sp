@@ -63,17 +63,19 @@ xsan san sdone fire w1 vdd vss sg13g2_nand3_1
 * held until the chain clears after the word line ends, about 2 ns at ss. Clearing it at the
 * next window instead kicked dl and dlb up by 0.3 V just before the next firing.
 * pull-down: sdone, then fire and w1 in series or sae itself
-xhnd sen sdone hn1 vss sg13_lv_nmos w=1.2u l=0.13u $ shared by set and hold, inv_2 drive
-xhnf hn1 fire hn2 vss sg13_lv_nmos w=1.2u l=0.13u $ set, in series with w1
-xhnw hn2 w1 vss vss sg13_lv_nmos w=1.2u l=0.13u $ set, in series with fire
+xhnd sen sdone hn1 vss sg13_lv_nmos w=2.4u l=0.13u $ shared by set and hold, inv_4 drive
+xhnf hn1 fire hn2 vss sg13_lv_nmos w=2.4u l=0.13u $ set, in series with w1
+xhnw hn2 w1 vss vss sg13_lv_nmos w=2.4u l=0.13u $ set, in series with fire
 xhnh hn1 sae vss vss sg13_lv_nmos w=0.3u l=0.13u $ hold, minimum drive keeps sen low
 * pull-up: sdone low, or fire or w1 low while sae is low
-xhpd sen sdone vdd vdd sg13_lv_pmos w=1u l=0.13u $ clears sae within a few gate delays
+xhpd sen sdone vdd vdd sg13_lv_pmos w=2u l=0.13u $ clears sae within a few gate delays
 xhph sen sae hp1 vdd sg13_lv_pmos w=0.6u l=0.13u $ released once sae rises
 xhpf hp1 fire vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ keeps sen high outside reads and trim
 xhpw hp1 w1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ keeps sen high before the window
 
 * Drive sae
-* inv_4: four amplifiers of about 41 fF each at ss (benches/blocks/sense_saeload.sp) and 12 fF of wire
-xsae sae sen vdd vss sg13g2_inv_4
+* inv_8: four amplifiers of about 41 fF each at ss (benches/blocks/sense_saeload.sp), 36 fF of
+* wire in each drawn slice and 12 fF between them, about 320 fF; on inv_4 the extracted sae rose
+* in 0.6 ns at ss and the amplifiers resolved 2.2 ns after it
+xsae sae sen vdd vss sg13g2_inv_8
 .ends

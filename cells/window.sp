@@ -22,8 +22,9 @@ xpc1 pc pcy vdd vss sg13g2_inv_8
 xcse cse pcx vdd vss sg13g2_inv_2
 
 * Delay the word line start
-* dlygate4sd3_1: ra and pc settle before the word line rises
-xwlon wlon w1 vdd vss sg13g2_dlygate4sd3_1
+* dlygate4sd1_1: ra and pc settle before the word line rises; pc is down 0.55 ns before the word
+* line at ss, where the dlygate4sd3_1 it replaces held the word line 0.9 ns behind pc
+xwlon wlon w1 vdd vss sg13g2_dlygate4sd1_1
 
 * Time sense enable from the word-line start
 * saedrv: NMOS-limited delay pairs that track the cell, and the sae driver

@@ -394,9 +394,12 @@ kept.
        and x2, a dl split of 84 mV against 205 mV at ss in the slice bench) has about 0.2 ns
        left.
      - Risks access_time on the extracted slice.
-     - Not fixed yet: the earlier word line, the shorter dout path for a read of 0 and the
-       cause of G7 remain open with the extraction in the macro benches.
-     - ``read`` bench at five corners (schematic).
+     - With the extraction in the macro benches the read gave 4.52 ns at ss: each drawn slice
+       puts 36 fF of wire on sae, which then rose in 0.6 ns. saedrv now drives sae with an inv_8,
+       and a dlygate4sd1_1 on wlon brings the word line to 0.55 ns after pc at ss; the read gives
+       3.91 ns at ss on the extraction (doc/notes/extracted-read-path.md). Open: the 3.5 ns aimed
+       at, the shorter dout path for a read of 0 and the cause of G7.
+     - ``read`` bench at five corners (extracted slice).
    * - H3
      - vcl was not settled after a power-up with slp = 0 (the 1 pF MIM lifted it to 1.07 V at
        ss and the bleed alone had brought it to 0.72 V by the first access 40 ns later), and

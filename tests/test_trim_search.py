@@ -234,6 +234,28 @@ def test_transient_short_of_its_pause_fails():
         bench.fire()
 
 
+def test_stop_within_a_step_past_its_pause_is_taken():
+    pause = 10e-9 + 2.8e-9 + trim_bench.READ_DELAY
+    values = firing_values(1.0, pause + 0.5 * trim_bench.MAX_STEP)
+    session, bench = fake_bench(values)
+    assert bench.fire()[0] == 1
+
+
+def test_stop_within_a_step_before_its_pause_is_taken():
+    pause = 10e-9 + 2.8e-9 + trim_bench.READ_DELAY
+    values = firing_values(1.0, pause - 3e-12)
+    session, bench = fake_bench(values)
+    assert bench.fire()[0] == 1
+
+
+def test_stop_beyond_a_step_past_its_pause_fails():
+    pause = 10e-9 + 2.8e-9 + trim_bench.READ_DELAY
+    values = firing_values(1.0, pause + 2 * trim_bench.MAX_STEP)
+    session, bench = fake_bench(values)
+    with pytest.raises(trim_bench.SimulationError):
+        bench.fire()
+
+
 def test_history_read_must_give_its_q():
     pause = 10e-9 + 2.8e-9 + trim_bench.READ_DELAY
     session, bench = fake_bench(firing_values(1.0, pause))

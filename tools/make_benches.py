@@ -17,6 +17,13 @@ EDGE = 50e-12
 DATA = [0x5, 0xA, 0xC, 0x3, 0x6, 0x9, 0xF, 0x0, 0x1, 0xE, 0x7, 0x8, 0xB, 0x4, 0xD, 0x2]
 CELL_NODE = "xdut.xarray.xr{row}.x{column}.{node}"
 LEVEL = {0: "0", 1: "{vdd}"}
+# inner nets of the drawn slice in .ic lines, since every macro bench simulates its extraction:
+# signoff flattens the slice, so clamp's stbyb is xclamp_stbyb, and numbers its devices, which
+# makes the 1 pF vcl MIM x48. signoff maps a probe's schematic name (v(xs.xsa.x1)) onto the
+# extraction but leaves .ic lines as written. A drawing that numbers the MIM otherwise voids the
+# wake and burst runs with an .ic on a node that does not exist.
+SLICE_STBYB = "xclamp_stbyb"
+SLICE_VCL_MIM = "x48"
 SENSE_SAVE = ".save v(xdut.sae) " + " ".join("v(xdut.so%d) v(xdut.sob%d)" % (b, b) for b in range(4))
 # 0.2 us of standby with the clock stopped in the start-up bench: the macro's standby costs minutes
 # a microsecond, and the wake benches start from the levels of a long standby instead
@@ -405,7 +412,7 @@ def settled_standby_ics(level):
                      lambda value: (("%g" % level, "0") if value else ("0", "%g" % level)))
     lines += registers_in_standby()
     lines += ["", "* precharge on and the clamps in standby, so that no gate swings onto vcl at the start"]
-    lines.append(".ic v(xdut.pc)={vdd} " + " ".join("v(xdut.xslice%d.xclamp.stbyb)=0" % bit for bit in range(4)))
+    lines.append(".ic v(xdut.pc)={vdd} " + " ".join("v(xdut.xslice%d.%s)=0" % (bit, SLICE_STBYB) for bit in range(4)))
     lines += ["", "* settled standby levels of the clamp, source lines, bitlines and dl"]
     lines += decoupling_ics("%g" % level)
     for bit in range(4):
@@ -497,7 +504,7 @@ def burst_bench():
     lines += checkerboard()
     lines += registers_awake()
     lines += ["", "* precharge on and the clamps awake, so that the source lines do not spill onto vcl at the start"]
-    lines.append(".ic v(xdut.pc)={vdd} " + " ".join("v(xdut.xslice%d.xclamp.stbyb)={vdd}" % bit for bit in range(4)))
+    lines.append(".ic v(xdut.pc)={vdd} " + " ".join("v(xdut.xslice%d.%s)={vdd}" % (bit, SLICE_STBYB) for bit in range(4)))
     lines += ["", "* slices awake just under the idle vcl of ss, so that vcl settles from below and the rise errs high"]
     lines += decoupling_ics("{vdd-0.59}")
     for bit in range(4):
@@ -578,7 +585,7 @@ def decoupling_ics(level):
     and without them it starts uncharged and holds vcl at vdda."""
     lines = [".ic v(vdda)={vdd}"]
     for bit in range(4):
-        lines.append(".ic v(xdut.xslice%d.xdc.1)=%s" % (bit, level))
+        lines.append(".ic v(xdut.xslice%d.%s.1)=%s" % (bit, SLICE_VCL_MIM, level))
     return lines
 
 

@@ -64,6 +64,10 @@ SAE_AMPLIFIER_FF = 41.0
 # charge of one slice's gates over the swing at tt: 29 fF on pc, 8 fF on a column select
 SLICE_PC_FF = 29.0
 SLICE_CS_FF = 8.0
+# wire of one drawn slice on sae, pc and cs0 (signoff extract of the slice, all couplings added)
+SLICE_SAE_WIRE_FF = 36.0
+SLICE_PC_WIRE_FF = 31.0
+SLICE_CS_WIRE_FF = 9.5
 WLE_LOAD_FF = 30.0
 # print step and largest internal step: a 200 ps largest step stopped two of 100 samples with
 # "Timestep too small" at a kit buffer's internal node
@@ -163,11 +167,12 @@ def deck_text(header, netlist, vdd, tclk, access=None):
         "va0 ra0 0 dc 0",
         "xcoldec ra1 ra0 cse cs0 cs1 cs2 cs3 vdd 0 coldec",
 
-        # the macro's control wires, and the gates of the three other slices on pc, cs0 and sae
+        # the macro's control wires, and the gates and drawn wire of the three other slices on pc,
+        # cs0 and sae
         # (benches/blocks/sense_saeload.sp gives an amplifier's sae load at ss)
-        "xwpc pc 0 cparasitic c=%gf" % (CONTROL_WIRE_FF + 3 * SLICE_PC_FF),
-        "xwcs0 cs0 0 cparasitic c=%gf" % (CONTROL_WIRE_FF + 3 * SLICE_CS_FF),
-        "xwsae sae 0 cparasitic c=%gf" % (CONTROL_WIRE_FF + 3 * SAE_AMPLIFIER_FF),
+        "xwpc pc 0 cparasitic c=%gf" % (CONTROL_WIRE_FF + 3 * (SLICE_PC_FF + SLICE_PC_WIRE_FF)),
+        "xwcs0 cs0 0 cparasitic c=%gf" % (CONTROL_WIRE_FF + 3 * (SLICE_CS_FF + SLICE_CS_WIRE_FF)),
+        "xwsae sae 0 cparasitic c=%gf" % (CONTROL_WIRE_FF + 3 * (SAE_AMPLIFIER_FF + SLICE_SAE_WIRE_FF)),
 
         # static controls; trim, acc and the code change only while the transient is paused
         "vtrim trim 0 dc %g" % vdd,
@@ -241,8 +246,13 @@ class SliceBench:
         self.session.command(command, tolerate=("doAnalyses",))
         self.session.command("delete all")
         reached = self.session.value("time[length(time)-1]")
-        if abs(reached - pause) > 1e-12:
-            raise SimulationError("the transient ended at %g s, short of the pause at %g s" % (reached, pause))
+        # the stop lands on a time point near the pause, which at 1 us lay 3 ps before it; the
+        # firing must end before the pause (read_firing checks it), so a point within one
+        # largest step will do
+        if reached < pause - MAX_STEP:
+            raise SimulationError("the transient ended at %.6e s, short of the pause at %.6e s" % (reached, pause))
+        if reached > pause + MAX_STEP:
+            raise SimulationError("the transient stopped at %.6e s, past the pause at %.6e s" % (reached, pause))
 
     def start(self, temp, trim, code):
         """Start a transient at temp with one firing at code and no injection, which times the

@@ -171,6 +171,15 @@ sf needs, and cse the 1u/1.2u mux gates whose long channel passes vcl. Reaching 
 0.63 pJ more than the 3.04 pJ of attempt 3a, which is more than the flip-flops and the pc drivers
 together. The row stays pending at 3.13 pJ.
 
+## On the extracted slice
+
+With the extraction of the drawn slice in every macro bench, the sae driver at inv_8 and the word
+line 0.27 ns earlier at ss (doc/notes/extracted-read-path.md), `signoff sim signoff/renfold.toml read
+--corner tt -j 1` measured 3.85 pJ a read at tt (2.85 pJ at ss, 5.05 pJ at ff, which have no
+limit). The drawn slices add about 36 fF of wire on sae, 31 fF on pc and 36 fF on each of dl and
+dlb a slice, all switched in every read. No attempt was made on the extraction; the row stays
+pending.
+
 ## Landed design
 
 The read bench at tt (schematic) measured 3.52 pJ for one read cycle from vdd and vdda, against

@@ -4,14 +4,14 @@ The trim units of `sa` are sized on the extracted slice. The drawn x1 and x2 car
 wire each and 1.3 fF between them, which the schematic does not have, and with the first unit
 width (0.26u node a, 0.15u node b) the extracted step at ss was about a third of the schematic's.
 Node a is now 0.52u and node b stays at the minimum 0.15u. The schematic in cells/sa.sp has the
-same widths, so the schematic slice, which the macro benches still simulate, shows a larger step
-than the drawing does.
+same widths. signoff/renfold.toml now gives the slice its `layout` key, so every macro bench,
+trimstep and trim among them, simulates the extraction.
 
 ## How the figures were run
 
-To simulate the extraction, you need a scratch copy of signoff/renfold.toml (signoff/explore.toml,
-not committed) with these two additions. Kind models takes `mag_path` under `[library]` only and
-refuses it on the cell.
+The sizing trials below ran before the `layout` key went into signoff/renfold.toml, on a scratch
+copy of it (signoff/explore.toml, not committed) with these two additions. Kind models takes
+`mag_path` under `[library]` only and refuses it on the cell.
 
 ```toml
 [library]
@@ -22,11 +22,12 @@ name = "slice"
 layout = "build/layout/{cell}.mag"
 ```
 
-Then run `make layout` and one bench at one corner, for example `signoff sim signoff/explore.toml
+Then `make layout` and one bench at one corner, for example `signoff sim signoff/explore.toml
 trimstep --corner ss -j 1`. signoff extracts the slice (capacitance only), matches it against the
 schematic and simulates the extraction for the slice, with the schematic for every other cell.
-The schematic figures come from the same command on signoff/renfold.toml. Drawings other than
-the one in the tree were run from build copies of layout/ with their own copy of explore.toml.
+The schematic figures come from the same command with `--schematic`. Drawings other than the
+one in the tree were run from build copies of layout/ with their own copy of explore.toml. The
+same commands on signoff/renfold.toml now simulate the extraction.
 
 The trimstep bench gives the step from the offsets at codes 4 and 12, the systematic offset at
 code 7.5 and the half-step load of trim mode at mid code, each at 27 C and at the corner's
@@ -149,10 +150,24 @@ circuits match uniquely) and the spec rows. slice_dl_split at tt / ss / ff / sf 
 | ta gate row moved out with its strip | x1 to trimb against x2 to trimb 0.112 / 0.053 fF | the row is brought 0.1 um nearer its strip, as near as the contacts allow |
 | x buses extended down to the ta gate row | x2 to trimb 0.054 fF, no gain | taken back |
 
+## With the stronger sae driver
+
+The extraction in the macro put about 36 fF of wire a slice on sae, and saedrv now drives it with
+an inv_8 (doc/notes/extracted-read-path.md). The faster sae edge raised the step at both ends.
+`signoff sim signoff/renfold.toml trimstep --corner C -j 1` on the extraction with that driver:
+
+| Corner | Step at 27 C | Step at corner | Systematic at 27 C | Systematic at corner | Half step at 27 C | Half step at corner |
+|---|---|---|---|---|---|---|
+| ss | 0.96 mV | 0.84 mV | -1.70 mV | -1.55 mV | 0.52 mV | 0.43 mV |
+| ff | 2.90 mV | 3.28 mV | -4.23 mV | -4.90 mV | 1.42 mV | 1.66 mV |
+
+At ss the range at 0 C is now +-6.28 mV, 24% over the 5.08 mV of seed 5, so the 20% aim holds.
+At ff the step at 85 C is 3.28 mV, 0.08 mV over the 3.2 mV of trim_step_ff, a stretch row that
+gates nothing. Half a step at ff, 85 C plus the drift of the systematic offset from 27 C is
+2.33 mV, under its 3 mV. The ratio of the two steps is 3.92, so a node a that brought ff under
+3.2 mV would leave ss within 0.01 mV of its aim; the width stays at 0.52u.
+
 ## Not run
 
 The schematic trimstep at tt, ff, sf and fs and the schematic trim bench at ss were not run on
-this tree, and the trim bench was not run on the 0.52u drawing. With the wider units the schematic
-slice has a larger step than the drawing, so trim_step_ff on signoff/renfold.toml, which still
-simulates the schematic, is expected to exceed 3.2 mV until the extraction goes into the macro
-benches.
+this tree. trimstep at tt, sf and fs was not run with the inv_8 sae driver.
