@@ -51,24 +51,32 @@ xsp6 ss6 sd5 vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ fast reset of the chain
 xsn6 ss6 sd5 sm6 vss sg13_lv_nmos w=0.15u l=0.13u $ narrow short stack like the cell read path
 xsm6 sm6 sd5 vss vss sg13_lv_nmos w=0.15u l=0.13u $ second of the stack
 xsc6 vss ss6 vss vss sg13_lv_nmos w=0.4u l=0.5u $ gate load sets the step delay
-xfp6 sdone ss6 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ restoring inverter, twice the nmos
-xfn6 sdone ss6 vss vss sg13_lv_nmos w=0.3u l=0.13u $ fast fall resets the next pair
+xfp6 sdone ss6 vdd vdd sg13_lv_pmos w=0.9u l=0.13u $ restoring inverter, twice the nmos; 1.5 times the other pairs for the set, pull-up, san and delay gates on sdone
+xfn6 sdone ss6 vss vss sg13_lv_nmos w=0.45u l=0.13u $ fast fall ends the hold through sdd
 
 * End the word line in reads and trim
 * nand3_1: drives the word-line stop in ctrl
 xsan san sdone fire w1 vdd vss sg13g2_nand3_1
 
-* Hold sae while sdone stays high
+* Hold sae until after the chain clears
 * A decision near the crossing outlasts the word-line window at ss, so sae is set with san and
-* held until the chain clears after the word line ends, about 2 ns at ss. Clearing it at the
-* next window instead kicked dl and dlb up by 0.3 V just before the next firing.
-* pull-down: sdone, then fire and w1 in series or sae itself
-xhnd sen sdone hn1 vss sg13_lv_nmos w=2.4u l=0.13u $ shared by set and hold, inv_4 drive
+* held until the chain clears after the word line ends, and one delay gate longer, about 2.5 ns
+* at ss. Clearing it at the next window instead kicked dl and dlb up by 0.3 V just before the
+* next firing. With the drawn slices the slowest firings of the march at ss need about 2.2 ns
+* from sae to so and sob 0.8 of the supply apart; the clear of the chain alone left eight of
+* them short, and a dlygate4sd1_1 here one (0.860 V apart against 0.864 V).
+* dlygate4sd3_1: about 0.6 ns at ss, one gate input; the same firing ends 0.920 V apart
+xsdd sdd sdone vdd vss sg13g2_dlygate4sd3_1
+* set: sdone, fire and w1 in series
+xhnd sen sdone hn1 vss sg13_lv_nmos w=2.4u l=0.13u $ set, inv_4 drive for the inv_8 input
 xhnf hn1 fire hn2 vss sg13_lv_nmos w=2.4u l=0.13u $ set, in series with w1
 xhnw hn2 w1 vss vss sg13_lv_nmos w=2.4u l=0.13u $ set, in series with fire
-xhnh hn1 sae vss vss sg13_lv_nmos w=0.3u l=0.13u $ hold, minimum drive keeps sen low
-* pull-up: sdone low, or fire or w1 low while sae is low
-xhpd sen sdone vdd vdd sg13_lv_pmos w=2u l=0.13u $ clears sae within a few gate delays
+* hold: sdd and sae in series
+xhnq sen sdd hq vss sg13_lv_nmos w=0.6u l=0.13u $ hold, ends when sdd falls
+xhnh hq sae vss vss sg13_lv_nmos w=0.3u l=0.13u $ hold, minimum drive keeps sen low
+* pull-up: sdone and sdd both low, or fire or w1 low while sae is low
+xhpq hpq sdd vdd vdd sg13_lv_pmos w=2u l=0.13u $ clears sae within a few gate delays of sdd
+xhpd sen sdone hpq vdd sg13_lv_pmos w=2u l=0.13u $ off as soon as sdone rises, so the set meets no pull-up
 xhph sen sae hp1 vdd sg13_lv_pmos w=0.6u l=0.13u $ released once sae rises
 xhpf hp1 fire vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ keeps sen high outside reads and trim
 xhpw hp1 w1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ keeps sen high before the window

@@ -396,9 +396,10 @@ kept.
      - Risks access_time on the extracted slice.
      - With the extraction in the macro benches the read gave 4.52 ns at ss: each drawn slice
        puts 36 fF of wire on sae, which then rose in 0.6 ns. saedrv now drives sae with an inv_8,
-       and a dlygate4sd1_1 on wlon brings the word line to 0.55 ns after pc at ss; the read gives
-       3.91 ns at ss on the extraction (doc/notes/extracted-read-path.md). Open: the 3.5 ns aimed
-       at, the shorter dout path for a read of 0 and the cause of G7.
+       and a dlygate4sd1_1 on wlon brings the word line to 0.55 ns after pc at ss; sae is held
+       one delay gate past the chain's clear so that the slowest march firings resolve. The read
+       gives 3.93 ns at ss on the extraction (doc/notes/extracted-read-path.md). Open: the 3.5 ns
+       aimed at, the shorter dout path for a read of 0 and the cause of G7.
      - ``read`` bench at five corners (extracted slice).
    * - H3
      - vcl was not settled after a power-up with slp = 0 (the 1 pF MIM lifted it to 1.07 V at

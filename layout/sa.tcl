@@ -96,7 +96,7 @@ make_device sa_reset_x pmos {w 0.5 l 0.13 nf 1 topc 1 botc 0}
 make_device sa_invp    pmos {w 0.3 l 0.13 nf 1 topc 0 botc 0}
 make_device sa_invn    nmos {w 0.15 l 0.13 nf 1 topc 0 botc 0}
 # Trim unit switches: node a wide, node b at the minimum width
-set unit_width(a) 0.52
+set unit_width(a) 0.49
 set unit_width(b) 0.15
 foreach kind {a b} {
     make_device sa_unit_$kind pmos [list w $unit_width($kind) l 0.13 nf 2 topc 0 botc 0]

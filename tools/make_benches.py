@@ -396,8 +396,10 @@ def startup_bench():
     lines = header("Start-up of the 64x4 macro: supply ramp into standby, wake, write and read",
                    cycles, supply="{%g+5*tclk}" % START, clock_gap=stopped)
     lines += power_up_imbalance()
-    lines += ["", ".save v(q0) v(q1) v(q2) v(q3)", "", ".control", "let tstop = %s" % stop, "tran 5n $&tstop",
-              "let vdd = vsupply"]
+    # internal steps of at most 1 ns: with the drawn slices the 5 ns that tran takes by default
+    # stopped the ramp at ss with "Timestep too small" at 29.6 ns
+    lines += ["", ".save v(q0) v(q1) v(q2) v(q3)", "", ".control", "let tstop = %s" % stop,
+              "tran 5n $&tstop 0 1n", "let vdd = vsupply"]
     lines += sample_times(cycles)
     lines += read_checks(cycles, "errors")
     lines += ["echo \"errors = $&errors\"", ".endc", ".end"]

@@ -1,9 +1,9 @@
 # Drawn slice
 
 The read slice is drawn by two Magic Tcl scripts from the kit's device generators: layout/sa.tcl
-draws the sense amplifier (cell `sa`, 19.24 um x 64.83 um) and layout/slice.tcl draws the clamp,
+draws the sense amplifier (cell `sa`, 19.24 um x 64.35 um) and layout/slice.tcl draws the clamp,
 the four precharge-and-hold columns, the pcd gate, the mux, the 1 pF MIM over the columns and
-places `sa` as the subcell xsa (cell `slice`, 30.0 um x 109.78 um, 3293.4 um2). `make layout`
+places `sa` as the subcell xsa (cell `slice`, 30.0 um x 109.30 um, 3279 um2). `make layout`
 runs both into build/layout/. signoff/slice.toml (kind analog) checks DRC, LVS and extraction and
 holds one row on the extracted slice alone, slice_dl_split (split of dl and dlb at sense enable,
 at least 50 mV), with benches/blocks/slice_read.sp, whose 64 column cells are the bitcell
@@ -24,7 +24,7 @@ each gate. In each row the outer drains join on Metal2 and the inner drains on M
 tail line runs on the far side of the row.
 
 Each trim unit is one PMOS strip across the axis (x1, switch, unit node, switch, x2), at a pitch
-of 0.52 um for the 0.15u node b strips and 0.78 um for the 0.52u node a strips
+of 0.52 um for the 0.15u node b strips and 0.75 um for the 0.49u node a strips
 (doc/notes/slice-trim-extracted.md). The x contacts of the strips join Metal2 buses 1.05 um either side of the axis, which
 rise at the top of the array to Metal3 trunks 1.345 um either side of the axis. The trunks take
 in the x reset drains and the latch sources and end in the upper pair row. Inside a trim group
@@ -54,6 +54,11 @@ not listed is under 0.001 fF on both sides.
 |---|---|---|
 | x1 / x2 wire load | 13.59 / 13.64 fF | 8.96 / 8.98 fF |
 | x1 to x2 | 2.46 fF | 1.30 fF |
+
+The after column is the drawing with 0.26u node a units. With the 0.49u units of the tree, the
+same command gives 9.67 / 9.69 fF on x1 / x2 and 1.42 fF between them; the rows below were
+not summed again for it, except x1 to trimb 0.112 / 0.079 fF, x1 to tc2b 0.129 / 0.163 fF and
+x1 to vdd 1.889 / 1.940 fF (x2 in the second place).
 
 | Coupling | Mirror | Before | After |
 |---|---|---|---|

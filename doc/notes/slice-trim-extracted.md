@@ -154,20 +154,39 @@ circuits match uniquely) and the spec rows. slice_dl_split at tt / ss / ff / sf 
 
 The extraction in the macro put about 36 fF of wire a slice on sae, and saedrv now drives it with
 an inv_8 (doc/notes/extracted-read-path.md). The faster sae edge raised the step at both ends.
-`signoff sim signoff/renfold.toml trimstep --corner C -j 1` on the extraction with that driver:
+`signoff sim signoff/renfold.toml trimstep --corner C -j 1` on the extraction with that driver and
+the 0.52u units:
 
 | Corner | Step at 27 C | Step at corner | Systematic at 27 C | Systematic at corner | Half step at 27 C | Half step at corner |
 |---|---|---|---|---|---|---|
 | ss | 0.96 mV | 0.84 mV | -1.70 mV | -1.55 mV | 0.52 mV | 0.43 mV |
 | ff | 2.90 mV | 3.28 mV | -4.23 mV | -4.90 mV | 1.42 mV | 1.66 mV |
+| tt | 1.91 mV | 1.91 mV | -2.92 mV | -2.92 mV | 1.02 mV | 1.02 mV |
+| sf | 1.38 mV | 1.25 mV | -2.21 mV | -2.04 mV | 0.70 mV | 0.64 mV |
+| fs | 1.38 mV | 1.74 mV | -2.17 mV | -2.61 mV | 0.74 mV | 0.96 mV |
 
-At ss the range at 0 C is now +-6.28 mV, 24% over the 5.08 mV of seed 5, so the 20% aim holds.
-At ff the step at 85 C is 3.28 mV, 0.08 mV over the 3.2 mV of trim_step_ff, a stretch row that
-gates nothing. Half a step at ff, 85 C plus the drift of the systematic offset from 27 C is
-2.33 mV, under its 3 mV. The ratio of the two steps is 3.92, so a node a that brought ff under
-3.2 mV would leave ss within 0.01 mV of its aim; the width stays at 0.52u.
+At ff the step at 85 C rose to 3.28 mV, over the 3.2 mV of trim_step_ff, and its half step of
+1.66 mV is the load that trim mode adds. `signoff sim signoff/renfold.toml trim --corner ff
+--samples 20 -j 4` gave calibration errors of 1.50 to 2.02 mV (sample 2 over the 2.0 mV of
+trim_calibration) and residuals up to 2.94 mV. At sf the same command gave residuals up to
+1.64 mV and calibration errors up to 0.83 mV, at ss (3 samples) up to 0.45 mV and 0.49 mV.
+
+## 0.49u units
+
+Node a went to 0.49u, drawn at a pitch of 0.75 um by the same rules. `signoff run
+signoff/slice.toml -j 2` passed (DRC, LVS, extraction, slice_dl_split; 3279 um2).
+trimstep on the extraction, with the driver as above:
+
+| Corner | Step at 27 C | Step at corner | Systematic at 27 C | Systematic at corner | Half step at 27 C | Half step at corner |
+|---|---|---|---|---|---|---|
+| ss | 0.88 mV | 0.77 mV | -1.75 mV | -1.56 mV | 0.48 mV | 0.40 mV |
+| ff | 2.66 mV | 3.03 mV | -4.25 mV | -4.80 mV | 1.41 mV | 1.56 mV |
+
+At ss the range at 0 C is +-5.75 mV, 13% over the 5.08 mV of seed 5, short of the 20% aimed at.
+At ff half a step at 85 C plus the drift of the systematic offset from 27 C is 2.12 mV, under
+its 3 mV.
 
 ## Not run
 
 The schematic trimstep at tt, ff, sf and fs and the schematic trim bench at ss were not run on
-this tree. trimstep at tt, sf and fs was not run with the inv_8 sae driver.
+this tree.
