@@ -396,10 +396,11 @@ def startup_bench():
     lines = header("Start-up of the 64x4 macro: supply ramp into standby, wake, write and read",
                    cycles, supply="{%g+5*tclk}" % START, clock_gap=stopped)
     lines += power_up_imbalance()
-    # internal steps of at most 1 ns: with the drawn slices the 5 ns that tran takes by default
-    # stopped the ramp at ss with "Timestep too small" at 29.6 ns
+    # internal steps of at most 200 ps, as the other macro decks take: with the drawn slices the
+    # 5 ns that tran takes by default stopped the ramp at ss with "Timestep too small" at 29.6 ns,
+    # and 1 ns stopped it at fs at 36.3 ns, both on the bench's input buffers
     lines += ["", ".save v(q0) v(q1) v(q2) v(q3)", "", ".control", "let tstop = %s" % stop,
-              "tran 5n $&tstop 0 1n", "let vdd = vsupply"]
+              "tran 5n $&tstop 0 200p", "let vdd = vsupply"]
     lines += sample_times(cycles)
     lines += read_checks(cycles, "errors")
     lines += ["echo \"errors = $&errors\"", ".endc", ".end"]
