@@ -52,8 +52,8 @@ xitrimn trimb trim vss vss sg13_lv_nmos w=0.15u l=0.13u
 * 0.49u: a step of 3.03 mV at ff, 85 C in the extracted slice, whose half sets the half-step
 * load of trim mode; 0.52u gave 3.28 mV there with the inv_8 sae and a calibration error of
 * 2.02 mV against the 2.0 mV of trim_calibration. At ss, 0 C the step is 0.77 mV, a range of
-* +-5.75 mV, 13% over the largest offset before trim of 20 seeds there (5.08 mV). The drawn x1
-* and x2 wiring leaves a unit about a third of its schematic step.
+* +-5.75 mV, against 3.87 mV, the largest offset before trim of 20 seeds there in the sign-off
+* run. The drawn x1 and x2 wiring leaves a unit about a third of its schematic step.
 * 0.15u: minimum width
 * bit 3: 8 units
 xsu3_0a1 x1 tc3b u3_0a vdd sg13_lv_pmos w=0.49u l=0.13u

@@ -111,7 +111,7 @@ input device, whose gate sits near its threshold on the low dl of a read after a
 With the hold through a dlygate4sd1_1, the 0.49u trim units (doc/notes/slice-trim-extracted.md)
 and the larger sdone inverter, `signoff sim signoff/renfold.toml read --corner ss -j 1` gave
 3.93 ns of access, 195 mV of bitline split, 0 unresolved firings and 2.88 pJ; the longer hold
-changes only the end of sae, and the run of the tree with it is the sign-off run. The limit of access_time (4.0 ns)
+changes only the end of sae; the clean-clone run of the tree with it gave 3.92 ns at ss (README). The limit of access_time (4.0 ns)
 holds at ss with 0.07 ns, where the design review asked for 3.5 ns on the extraction. What is
 left is the amplifier itself: at the common mode of a read after a write it needs about 1.4 ns
 from sae to q at ss, against 1.1 ns on the schematic slice, and a read of 0 reaches q two gates

@@ -177,8 +177,9 @@ With the extraction of the drawn slice in every macro bench, the sae driver at i
 line 0.27 ns earlier at ss (doc/notes/extracted-read-path.md), `signoff sim signoff/renfold.toml read
 --corner tt -j 1` measured 3.85 pJ a read at tt (2.85 pJ at ss, 5.05 pJ at ff, which have no
 limit). The drawn slices add about 36 fF of wire on sae, 31 fF on pc and 36 fF on each of dl and
-dlb a slice, all switched in every read. No attempt was made on the extraction; the row stays
-pending.
+dlb a slice, all switched in every read. With sae then held one delay gate longer and the
+0.49u trim units, the clean-clone `.ci/run` of the commit "Start-up bench at 200 ps largest step
+..." gave 3.90 pJ at tt. No attempt was made on the extraction; the row stays pending.
 
 ## Landed design
 

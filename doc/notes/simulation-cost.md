@@ -164,3 +164,30 @@ Together the CI benches add about 12 CPU-minutes, about a minute and a half of a
 The burst bench's standby and wake cycles cost about three times an idle cycle, and it was cut
 from four reads to two and from eight settling cycles to four to stay near 5 minutes.
 
+
+## Runs with the extracted slice
+
+With the slice's `layout` key every macro bench simulates its extraction: 156 devices and about
+830 capacitors a slice, four slices in a macro deck. `signoff sim signoff/renfold.toml read
+--corner ss -j 1` took 8 min 40 s of wall time alone on the machine.
+
+The clean-clone `.ci/run` of the commit "Trim units of 0.49u for the half-step load at ff, sae
+held one delay gate past the chain's clear ..." took 3923 s on 8 cores and failed on one run:
+the start-up bench at fs stopped with "Timestep too small" in its supply ramp (the fix is the
+next commit's 200 ps largest step). The table gives each bench's wall time in that run with the
+other cores busy, from the times of the files in its run folders, added over the runs of a bench.
+
+| Bench | Runs | Total | Longest run |
+|---|---|---|---|
+| trim | 100 | 206 min | 3.6 min |
+| march | 5 | 145 min | 30.3 min |
+| read | 5 | 46 min | 9.6 min |
+| startup | 5 | 35 min | 8.8 min |
+| cell | 40 | 19 min | 0.6 min |
+| trimstep | 1 | 14 min | 14.0 min |
+| wake_ss, wake_sf, wake_fs, wake_ff | 4 | 25 min | 6.4 min |
+| powerup, burst | 3 | 12.5 min | 5.0 min |
+
+The trim bench printed 2.04 CPU-minutes a sample on average and 3.56 at the most (100 samples,
+every core busy). The run was shorter than the 4721 s of the last schematic run: the
+march, the longest single run, took at most 30 minutes a corner here.

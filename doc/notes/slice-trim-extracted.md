@@ -182,7 +182,10 @@ trimstep on the extraction, with the driver as above:
 | ss | 0.88 mV | 0.77 mV | -1.75 mV | -1.56 mV | 0.48 mV | 0.40 mV |
 | ff | 2.66 mV | 3.03 mV | -4.25 mV | -4.80 mV | 1.41 mV | 1.56 mV |
 
-At ss the range at 0 C is +-5.75 mV, 13% over the 5.08 mV of seed 5, short of the 20% aimed at.
+At ss the range at 0 C is +-5.75 mV, 13% over the 5.08 mV of seed 5 on the 0.26u drawing. In
+the sign-off run with the 0.49u units (README) the largest offset before trim of the 20 seeds at
+ss is 3.87 mV, which the range covers with 49% to spare. The two runs differ in the units, the
+sae driver and the read timing, and which of them moved the offsets was not run apart.
 At ff half a step at 85 C plus the drift of the systematic offset from 27 C is 2.12 mV, under
 its 3 mV.
 
