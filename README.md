@@ -40,13 +40,12 @@ for each size beside the device.
 
 ## Results
 
-Every figure below is from the clean-clone `.ci/run` of the commit "Trim units of 0.49u for the
-half-step load at ff, sae held one delay gate past the chain's clear ...", unless its row names
-another run. That run took 3923 s on 8 cores and ended SIGNOFF FAIL for renfold: the start-up
-bench at fs stopped with "Timestep too small" in its supply ramp, and read_energy and
-model_agreement are open on the pending list. The next commit, "Start-up bench at 200 ps largest
-step ...", changes only the start-up deck's largest step; its clean-clone run had not finished
-when this table was written. SIGNOFF PASS held for the drawn slice alone (signoff/slice.toml). Every macro bench simulates the extraction of the drawn slice (capacitance only)
+Every figure below is from the clean-clone `.ci/run` of the commit "Start-up bench at 200 ps
+largest step, as the other macro decks: 1 ns stopped its supply ramp at fs", unless its row names
+another run. It passed in 4700 s on 8 cores and ended SIGNOFF OPEN for renfold (open:
+read_energy, model_agreement) and SIGNOFF PASS for the drawn slice alone. The run of the commit
+before it gave the same value in every row but start-up, whose fs run stopped there with
+"Timestep too small" in the supply ramp. Every macro bench simulates the extraction of the drawn slice (capacitance only)
 with the schematic of every other block; signoff's own table says "on the schematic" for every
 row, since the other blocks are not drawn. Worst is the worst corner of those listed.
 
@@ -65,7 +64,7 @@ row, since the other blocks are not drawn. Worst is the worst corner of those li
 | trim step at ff, 85 C (trim_step_ff, project row) | at most 3.2 mV | 3.01 mV | ff | ff | met (stretch) |
 | input-referred noise, estimate (input_noise) | at most 0.8 mV rms | 0.192 mV rms | ss, 85 C | ss, 85 C | met, and the 0.5 mV stretch |
 | array standby current (standby_current) | at most 200 nA | 180.3 nA | ff | ff | met |
-| start-up errors (startup) | 0 | 0 bits | | tt ss ff sf fs | met at tt, ss, ff and sf in that run; at fs the run stopped, and `signoff sim signoff/renfold.toml startup --corner fs` on the next commit read 0 errors |
+| start-up errors (startup) | 0 | 0 bits | all | tt ss ff sf fs | met |
 | wake from a settled standby (wake_*_errors) | 0 | 0 bits | all | ss sf fs ff | met |
 | power-up with slp at 0, 20 cycles of men = 0 (powerup_errors, project row) | 0 | 0 bits | all | ss sf | met |
 | six one-cycle standbys in a row (burst_errors, burst_unresolved, project rows) | 0 | 0 bits, 0 firings | ss | ss | met |

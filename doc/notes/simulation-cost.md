@@ -191,3 +191,6 @@ other cores busy, from the times of the files in its run folders, added over the
 The trim bench printed 2.04 CPU-minutes a sample on average and 3.56 at the most (100 samples,
 every core busy). The run was shorter than the 4721 s of the last schematic run: the
 march, the longest single run, took at most 30 minutes a corner here.
+
+The clean-clone `.ci/run` of the next commit, with the start-up deck at a 200 ps largest step,
+passed in 4700 s; its start-up runs took about 10 minutes a corner against 8.8 at most before.
