@@ -41,3 +41,29 @@ The skewed inverters stay out of their gain region at 0.45 V, but they added 0.7
 time at ss (4.57 ns, read bench, schematic), so they were not taken. The final dout read at ss in
 3.79 ns with the MIM kickback capacitors (`signoff sim` of the read bench at ss on copies of the
 cells, schematic).
+
+## Shorter path for a read of 0
+
+A read of 1 reaches q in three gates (sob, set, setn, q) and a read of 0 in four (so, reset,
+resetn, qn, q), and q falls about 0.16 ns after it rises in the same cycle at ss. Every stage of
+dout inverts and so and sob only fall, so a falling q can only be the output of an even stage: a
+gate on reset (the second) or on qn (the fourth). A gate on reset puts q's own state on a node one
+inverter from so, which is where the history offset above came from.
+
+The attempt, run on the tree with the extracted slice: q from an a21oi_2 (A1 setn, A2 qn, B1
+reset) with a mirrored a21oi_2 on set, resetn and qt, its output open.
+
+| Figure | nand2_2 on setn and qn (tree) | a21oi_2 with B1 on reset |
+|---|---|---|
+| trim bench, ff seed 1: offset after a q of 1 / after a q of 0 | +2.147 / +2.164 mV | +2.761 / +1.529 mV |
+| read bench at ss: access time | 3.92 ns | 3.98 ns |
+
+The trim bench runs are `signoff sim signoff/renfold.toml trim --corner ff --samples 2 -j 1` and
+the a21oi read run is `signoff sim signoff/renfold.toml read --corner ss -j 1`, all extracted;
+the tree's access time is from the clean-clone `.ci/run` in the README. In the trim bench q
+has no load, and while a firing near its crossing holds reset near the inverter threshold, q sags
+only when it was high, so the Miller charge of the a21oi's B1 input onto reset follows the last q
+(1.23 mV between the two histories, against 0.02 mV). The read of 1 also became slower: the
+a21oi pulls q up through two PMOS in series, and that cost more than the two gates saved on the
+read of 0. The tree keeps the nand2_2 driver, so the read of 0 stays one gate longer than the
+read of 1.
