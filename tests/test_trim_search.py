@@ -149,8 +149,11 @@ ACCESS = [("bl", "q", "xpa0 {bitline} {gate} {storage} 0 sg13_lv_nmos w=0.2u l=0
           ("blb", "qb", "xpa1 {bitline} {gate} {storage} 0 sg13_lv_nmos w=0.2u l=0.13u")]
 
 
+WIRE = {"sae": 36.0, "pc": 31.0, "cs0": 9.5}
+
+
 def test_deck_fires_through_ctrl_window():
-    deck = trim_bench.deck_text("header.spice", "cells.spice", 1.08, 10e-9, ACCESS)
+    deck = trim_bench.deck_text("header.spice", "cells.spice", 1.08, 10e-9, ACCESS, WIRE)
     print(deck)
     lines = deck.splitlines()
     assert "xwindow ck go acc fire wlgn wde pc cse wle sae w1 sdone wloff vdd 0 window" in lines
@@ -164,6 +167,41 @@ def test_deck_fires_through_ctrl_window():
     # the injection pulls one bitline at a time
     assert "binjp bl0 0 i=1e-6*max(v(inject),0)*v(gate)" in lines
     assert "binjn blb0 0 i=1e-6*max(-v(inject),0)*v(gate)" in lines
+
+
+def test_deck_loads_other_slices_with_their_wire():
+    lines = trim_bench.deck_text("header.spice", "cells.spice", 1.08, 10e-9, ACCESS, WIRE).splitlines()
+    load = 3 * (trim_bench.SAE_AMPLIFIER_FF + 36.0) + trim_bench.CONTROL_WIRE_FF
+    assert "xwsae sae 0 cparasitic c=%gf" % load in lines
+
+
+SLICE = """* slice
+.subckt slice bl0 blb0 pc sae cs0 vdd vss
+X0 a sae vss vss sg13_lv_nmos w=1u l=0.13u
+Cw0 sae vss 2.5e-15
+Cw1 sae trim 1.5e-15
+Cw2 pc sae 1e-15
+Cw3 cs0 cs1 4e-16
+.ends
+.subckt other sae vss
+C0 sae vss 9e-15
+.ends
+"""
+
+
+def test_slice_wire_adds_the_capacitors_of_each_net(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(SLICE)
+    wire = trim_bench.slice_wire(str(netlist))
+    assert abs(wire["sae"] - 5.0) < 1e-9
+    assert abs(wire["pc"] - 1.0) < 1e-9
+    assert abs(wire["cs0"] - 0.4) < 1e-9
+
+
+def test_schematic_slice_has_no_wire(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt slice sae vss\nX0 a sae vss vss sg13_lv_nmos w=1u l=0.13u\n.ends\n")
+    assert trim_bench.slice_wire(str(netlist)) == {"sae": 0.0, "pc": 0.0, "cs0": 0.0}
 
 
 class FakeSession:
@@ -270,10 +308,13 @@ class ModelBench(trim_bench.SliceBench):
     def __init__(self, crossing):
         super().__init__(FakeSession({}), 1.08, 10e-9)
         self.crossing = crossing
+        self.currents = []
 
     def fire(self, current=0.0):
         self.firings += 1
         q = 0 if current > self.crossing else 1
+        self.last_read_q = None if self.trim_mode else q
+        self.currents.append(current)
         return q, -8e3 * current, 0.5
 
 
@@ -282,8 +323,42 @@ def test_offset_inside_its_bracket_takes_its_iterations():
     differential, _, current = bench.offset(8, 1, span=trim_bench.RESIDUAL_RANGE,
                                             iterations=trim_bench.RESIDUAL_ITERATIONS)
     assert abs(current - 0.31e-6) < trim_bench.RESIDUAL_RANGE / 2 ** trim_bench.RESIDUAL_ITERATIONS
-    # each trial follows a read driven to its history
-    assert bench.firings == 2 * trim_bench.RESIDUAL_ITERATIONS
+    # trials at 0, +0.3125, +0.156, +0.234 and +0.273 uA give q = 1, 0, 1, 1, 1; a history read
+    # comes before the first trial and after the one that left q = 0
+    assert bench.firings == trim_bench.RESIDUAL_ITERATIONS + 2
+    history = -trim_bench.HISTORY_CURRENT
+    assert bench.currents[0] == history and bench.currents[3] == history
+    assert history not in bench.currents[4:]
+
+
+def test_every_trial_follows_a_read_that_left_its_history():
+    bench = ModelBench(0.31e-6)
+    bench.offset(8, 0, span=trim_bench.RESIDUAL_RANGE, iterations=trim_bench.RESIDUAL_ITERATIONS)
+    q_before = None
+    for current in bench.currents:
+        if abs(current) != trim_bench.HISTORY_CURRENT:
+            assert q_before == 0
+        q_before = 0 if current > bench.crossing else 1
+
+
+def test_trim_firing_never_serves_as_history():
+    pause = 10e-9 + 2.8e-9 + trim_bench.READ_DELAY
+    session, bench = fake_bench(firing_values(1.0, pause))
+    bench.set_mode(True)
+    bench.fire()
+    assert bench.last_read_q is None
+    bench.set_mode(False)
+    bench.fired = 1
+    bench.fire()
+    assert bench.last_read_q == 1
+
+
+def test_undecided_read_never_serves_as_history():
+    pause = 10e-9 + 2.8e-9 + trim_bench.READ_DELAY
+    session, bench = fake_bench(firing_values(0.1, pause))
+    bench.set_mode(False)
+    bench.fire()
+    assert bench.last_read_q is None
 
 
 def test_offset_outside_a_narrow_bracket_searches_wider():
@@ -291,8 +366,11 @@ def test_offset_outside_a_narrow_bracket_searches_wider():
     _, _, current = bench.offset(8, 0, centre=0.0, span=trim_bench.HISTORY_RANGE,
                                  iterations=trim_bench.HISTORY_ITERATIONS)
     assert abs(current - 0.2e-6) < trim_bench.HISTORY_RANGE / 2 ** trim_bench.HISTORY_ITERATIONS
-    # the narrow search, its end check, then four times the span
-    assert bench.firings == 2 * (trim_bench.HISTORY_ITERATIONS + 1 + trim_bench.HISTORY_ITERATIONS + 2)
+    # the narrow search, its end check, then four times the span; every trial below the crossing
+    # leaves q = 1, so each is preceded by a history read
+    trials = trim_bench.HISTORY_ITERATIONS + 1 + trim_bench.HISTORY_ITERATIONS + 2
+    assert bench.firings > trials
+    assert len([c for c in bench.currents if abs(c) != trim_bench.HISTORY_CURRENT]) == trials
 
 
 def test_offset_beyond_the_range_fails():

@@ -2,9 +2,10 @@
 
 Chooses each sample's code at 27 C in trim mode, then measures the offset in reads at the
 corner's temperature (inputs floating on dl and the selected bitline, a known differential set
-before sae), and the offset in trim mode at the same code. Each measured read follows one read
-driven to a known q, and the residual is the worse of the offsets after a q of 1 and after a q of
-0, since dout's latch and the bitlines carry the last read into the next. The amplifier fires
+before sae), and the offset in trim mode at the same code. Each measured read follows a decided
+read that left a known q, either the trial before it or a read driven to that q, and the residual
+is the worse of the offsets after a q of 1 and after a q of 0, since dout's latch and the
+bitlines carry the last read into the next. The amplifier fires
 through ctrl's window block into the sae load of the macro, and a firing still undecided when sae
 falls is counted. One ngspice session a sample keeps one mismatch draw throughout, and one
 transient a temperature fires cycle after cycle, paused after each firing to read it and to set
@@ -44,6 +45,11 @@ CALIBRATION_ITERATIONS = 4
 BEFORE_ITERATIONS = 4
 # the read before a measured one is driven hard to the q that the measured read follows
 HISTORY_CURRENT = 5.0e-6
+# at 85 C the step, and with it the residual and the half-step load of trim mode, reaches about
+# 3 mV at ff, past the brackets above, so there they start four times as wide with two iterations
+# more, the bracket that a miss used to search next
+HOT_TEMP = 60.0
+HOT_DOUBLINGS = 2
 MID_CODE = 8
 STEP_CODES = (4, 12)
 # codes 4 and 12 sit 3.5 and 4.5 steps from the centre, beyond +-5 uA (+-10.6 mV at ff, 85 C)
@@ -64,10 +70,6 @@ SAE_AMPLIFIER_FF = 41.0
 # charge of one slice's gates over the swing at tt: 29 fF on pc, 8 fF on a column select
 SLICE_PC_FF = 29.0
 SLICE_CS_FF = 8.0
-# wire of one drawn slice on sae, pc and cs0 (signoff extract of the slice, all couplings added)
-SLICE_SAE_WIRE_FF = 36.0
-SLICE_PC_WIRE_FF = 31.0
-SLICE_CS_WIRE_FF = 9.5
 WLE_LOAD_FF = 30.0
 # print step and largest internal step: a 200 ps largest step stopped two of 100 samples with
 # "Timestep too small" at a kit buffer's internal node
@@ -134,12 +136,35 @@ def cell_access_lines(devices, bitline, bitline_bar):
     return lines
 
 
-def deck_text(header, netlist, vdd, tclk, access=None):
+def slice_wire(netlist, nets=("sae", "pc", "cs0")):
+    """Wire of one slice on each net in fF: every capacitor of the slice's subcircuit that names
+    the net, added. A schematic slice has none."""
+    totals = dict((net, 0.0) for net in nets)
+    inside = False
+    with open(netlist) as handle:
+        for line in handle:
+            words = line.split()
+            if not words:
+                continue
+            keyword = words[0].lower()
+            if keyword == ".subckt":
+                inside = len(words) > 1 and words[1] == "slice"
+            elif keyword == ".ends":
+                inside = False
+            elif inside and keyword.startswith("c") and len(words) >= 4:
+                for net in set(words[1:3]) & set(nets):
+                    totals[net] += float(words[3]) * 1e15
+    return totals
+
+
+def deck_text(header, netlist, vdd, tclk, access=None, wire=None):
     """Slice with the access devices of one column of bitcells and three columns of capacitance,
     fired through ctrl's window. The slice is the first instance, so that its mismatch draw does
     not follow the rest."""
     if access is None:
         access = access_devices(netlist)
+    if wire is None:
+        wire = slice_wire(netlist)
     lines = [
         "* trim bench of the read slice",
         ".include %s" % header,
@@ -167,12 +192,12 @@ def deck_text(header, netlist, vdd, tclk, access=None):
         "va0 ra0 0 dc 0",
         "xcoldec ra1 ra0 cse cs0 cs1 cs2 cs3 vdd 0 coldec",
 
-        # the macro's control wires, and the gates and drawn wire of the three other slices on pc,
-        # cs0 and sae
+        # the macro's control wires, and the gates and the wire of the three other slices on pc,
+        # cs0 and sae, their wire taken from this slice's extraction
         # (benches/blocks/sense_saeload.sp gives an amplifier's sae load at ss)
-        "xwpc pc 0 cparasitic c=%gf" % (CONTROL_WIRE_FF + 3 * (SLICE_PC_FF + SLICE_PC_WIRE_FF)),
-        "xwcs0 cs0 0 cparasitic c=%gf" % (CONTROL_WIRE_FF + 3 * (SLICE_CS_FF + SLICE_CS_WIRE_FF)),
-        "xwsae sae 0 cparasitic c=%gf" % (CONTROL_WIRE_FF + 3 * (SAE_AMPLIFIER_FF + SLICE_SAE_WIRE_FF)),
+        "xwpc pc 0 cparasitic c=%gf" % (CONTROL_WIRE_FF + 3 * (SLICE_PC_FF + wire["pc"])),
+        "xwcs0 cs0 0 cparasitic c=%gf" % (CONTROL_WIRE_FF + 3 * (SLICE_CS_FF + wire["cs0"])),
+        "xwsae sae 0 cparasitic c=%gf" % (CONTROL_WIRE_FF + 3 * (SAE_AMPLIFIER_FF + wire["sae"])),
 
         # static controls; trim, acc and the code change only while the transient is paused
         "vtrim trim 0 dc %g" % vdd,
@@ -222,6 +247,8 @@ class SliceBench:
         self.fired = 0
         self.unresolved = 0
         self.firings = 0
+        self.trim_mode = False
+        self.last_read_q = None
         self.smallest = float("inf")
         self.sae_high = float("inf")
         self.session.command("save v(so) v(sob) v(dl) v(dlb) v(sae) v(xs.vcl)")
@@ -232,6 +259,7 @@ class SliceBench:
             self.session.command("alter vtc%d dc=%g" % (bit, level))
 
     def set_mode(self, trim):
+        self.trim_mode = trim
         self.session.command("alter vacc dc=%g" % (0.0 if trim else self.vdd))
         self.session.command("alter vtrim dc=%g" % (self.vdd if trim else 0.0))
 
@@ -299,10 +327,13 @@ class SliceBench:
         self.firings += 1
         self.smallest = min(self.smallest, abs(qdiff))
         self.sae_high = min(self.sae_high, tend - tsae)
+        q = 1 if qdiff > 0 else 0
+        self.last_read_q = None if self.trim_mode else q
         if abs(qdiff) < DECIDED_V:
             self.unresolved += 1
+            self.last_read_q = None
             print("firing undecided when sae falls: so - sob = %.3f V" % qdiff, flush=True)
-        return (1 if qdiff > 0 else 0), self.session.value("din"), self.session.value("vclsae")
+        return q, self.session.value("din"), self.session.value("vclsae")
 
     def fire_history(self, history):
         """Drive a read hard to q = history."""
@@ -316,14 +347,15 @@ class SliceBench:
 
     def offset(self, code, history, trim=False, centre=0.0, span=INJECT_RANGE, iterations=ITERATIONS):
         """Input offset at one code: dl - dlb at sae where the decision turns. Each trial follows
-        a read driven to q = history, or with history None the trial before it. The search runs
+        a read that left q = history, or with history None the trial before it. The search runs
         on centre +- span and starts again wider if the crossing lies outside."""
         self.set_mode(trim)
         self.set_code(code)
         records = {}
 
         def decide(current):
-            if history is not None:
+            # a decided read that left q = history serves as the history read of the next trial
+            if history is not None and self.last_read_q != history:
                 self.set_mode(False)
                 self.fire_history(history)
                 self.set_mode(trim)
@@ -433,20 +465,26 @@ def trim_sample(bench, temp):
 
     # vcl in trim mode at the corner, beside vcl at sae in a read
     vcl_trim = bench.start(temp, True, code)[2]
-    after_one, vcl_sae, crossing = bench.offset(code, 1, span=RESIDUAL_RANGE, iterations=RESIDUAL_ITERATIONS)
-    after_zero = bench.offset(code, 0, centre=crossing, span=HISTORY_RANGE, iterations=HISTORY_ITERATIONS)[0]
+    doublings = HOT_DOUBLINGS if temp > HOT_TEMP else 0
+    scale = 2 ** doublings
+
+    after_one, vcl_sae, crossing = bench.offset(code, 1, span=scale * RESIDUAL_RANGE,
+                                                iterations=RESIDUAL_ITERATIONS + doublings)
+    after_zero = bench.offset(code, 0, centre=crossing, span=scale * HISTORY_RANGE,
+                              iterations=HISTORY_ITERATIONS + doublings)[0]
     residual = trim_search.worst([after_one, after_zero])
     print("offset at code %d in reads: %+.3f mV after a q of 1, %+.3f mV after a q of 0"
           % (code, after_one * 1e3, after_zero * 1e3), flush=True)
 
     # trim mode at the searched code: differs from reads by the half-step load alone
-    in_trim, _, trim_crossing = bench.offset(code, None, trim=True, centre=crossing, span=CALIBRATION_RANGE,
-                                             iterations=CALIBRATION_ITERATIONS)
+    in_trim, _, trim_crossing = bench.offset(code, None, trim=True, centre=crossing, span=scale * CALIBRATION_RANGE,
+                                             iterations=CALIBRATION_ITERATIONS + doublings)
     print("offset at code %d in trim mode: %+.3f mV" % (code, in_trim * 1e3), flush=True)
 
     # mid code, a step from the residual for each code away, the half-step load giving the step
     guess = crossing + 2.0 * (crossing - trim_crossing) * (MID_CODE - code)
-    before = bench.offset(MID_CODE, None, centre=guess, span=BEFORE_RANGE, iterations=BEFORE_ITERATIONS)[0]
+    before = bench.offset(MID_CODE, None, centre=guess, span=scale * BEFORE_RANGE,
+                          iterations=BEFORE_ITERATIONS + doublings)[0]
     return [("code", code), ("offset_mv", before * 1e3), ("residual_mv", abs(residual) * 1e3),
             ("residual_signed_mv", residual * 1e3), ("residual_after_q1_mv", after_one * 1e3),
             ("residual_after_q0_mv", after_zero * 1e3), ("trim_offset_mv", in_trim * 1e3),
