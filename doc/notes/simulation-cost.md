@@ -194,3 +194,41 @@ march, the longest single run, took at most 30 minutes a corner here.
 
 The clean-clone `.ci/run` of the next commit, with the start-up deck at a 200 ps largest step,
 passed in 4700 s; its start-up runs took about 10 minutes a corner against 8.8 at most before.
+
+## Trim bench at fewer firings
+
+In the run above most samples at ff took 35 to 61 firings against 28 elsewhere. At 85 C the step
+is about 3 mV at ff, so the residual and the half-step load of trim mode reach past brackets
+sized for 27 C and below (+-0.625 uA on the residual, +-0.4 uA on the offset in trim mode, at
+about 2.1 to 2.7 mV of dl - dlb a uA in the extraction). Each miss ran its bisection, then four
+times the span with two iterations more. Two changes, in tools/trim_bench.py:
+
+- Above 60 C the brackets of a sample start four times as wide with two iterations more, the
+  bracket that a miss searched next, so the resolution in current is the same.
+- A trial that follows a decided read (so and sob at least 0.3 V apart when sae fell) that left
+  q at the trial's history takes that read as its history read, instead of firing one more read
+  driven to that q. A trim-mode firing or an undecided read never counts.
+
+The bench also sums the drawn wire of the three other slices on sae, pc and cs0 from the slice's
+subcircuit in $SIGNOFF_NETLIST (35.9, 30.6 and 9.5 fF in the extraction, none in a schematic run),
+where it carried the figures of one extraction as constants.
+
+`signoff sim signoff/renfold.toml trim --corner C --samples 3 -j 1` (extracted) on the tree before
+and after, with 8 to 9 simulations sharing the 8 cores:
+
+| Sample | Before: after a q of 1 / of 0 | After | Firings | CPU minutes |
+|---|---|---|---|---|
+| ff seed 1 | +2.147 / +2.164 mV | +2.122 / +2.160 mV | 53, 36 | 2.81, 1.93 |
+| ff seed 2 | +1.354 / +1.396 mV | +1.354 / +1.426 mV | 45, 36 | 2.43, 1.89 |
+| ff seed 3 | +1.401 / +1.425 mV | +1.408 / +1.425 mV | 45, 37 | 2.40, 1.97 |
+| sf seed 1 | +1.214 / +1.155 mV | +1.216 / +1.117 mV | 30, 26 | 1.64, 1.41 |
+| sf seed 2 | +1.588 / +1.541 mV | +1.566 / +1.520 mV | 38, 25 | 2.06, 1.34 |
+| sf seed 3 | +0.055 / -0.046 mV | +0.073 / +0.022 mV | 38, 24 | 2.10, 1.31 |
+
+Every code stayed, and the residual (the worse of the two) moved by at most 0.025 mV (ff seed 1),
+the offset after a q of 0 at sf seed 3 by 0.068 mV. After the change, fs seeds 1 to 3 took 35 to
+36 firings and 1.79 to 1.89 CPU minutes, tt 25 to 26 firings and 1.36 to 1.44, and ss 25 to 27
+firings and 1.36 to 1.46, so the 15 samples average 1.59 CPU minutes, 1.97 at most. The
+waveforms of ss seed 1 (so, sob, dl, dlb, sae and q written out at the end of a hand run of the
+bench) show q at the trial's history before every trial of the two read searches, whether a
+history read or the trial before set it.
