@@ -225,7 +225,7 @@ and after, with 8 to 9 simulations sharing the 8 cores:
 | sf seed 2 | +1.588 / +1.541 mV | +1.566 / +1.520 mV | 38, 25 | 2.06, 1.34 |
 | sf seed 3 | +0.055 / -0.046 mV | +0.073 / +0.022 mV | 38, 24 | 2.10, 1.31 |
 
-Every code stayed, and the residual (the worse of the two) moved by at most 0.025 mV (ff seed 1),
+Every code stayed, and the residual (the worse of the two) moved by at most 0.030 mV (ff seed 2),
 the offset after a q of 0 at sf seed 3 by 0.068 mV. After the change, fs seeds 1 to 3 took 35 to
 36 firings and 1.79 to 1.89 CPU minutes, tt 25 to 26 firings and 1.36 to 1.44, and ss 25 to 27
 firings and 1.36 to 1.46, so the 15 samples average 1.59 CPU minutes, 1.97 at most. The
