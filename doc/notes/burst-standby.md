@@ -68,3 +68,14 @@ alone the MIM starts uncharged and holds `vcl` at vdda, and only with `.ic` on t
 and on vdda as well does `vcl` start where it is set. The burst and trim-wake decks now set all
 three, and so do the wake benches, which had set `vcl` alone and so started their standby
 with `vcl` near vdda (doc/notes/long-standby.md).
+
+## Waveforms on the extraction
+
+A copy of the burst deck of `signoff sim signoff/renfold.toml burst --corner ss` (extracted slice,
+inv_8 sae driver and sae held one delay gate past the chain's clear) with `vcl`, sl0, stby, wake,
+sae, q0, so0 and sob0 written out gave a rise of 59.0 mV at the first read, as the bench did. Each
+standby lifts `vcl` by about 33 mV, and the three awake cycles after it bring back about 25 mV,
+so the level two cycles after each standby went 0.542, 0.556, 0.563, 0.567, 0.570 and 0.571 V,
+against about 0.512 V awake. The climb levels off near 61 mV above the awake level, just over the
+60 mV of burst_vcl_rise, so a longer train of one-cycle standbys than the bench's six would read
+it as missed. The four reads after the train each resolved with so and sob a full supply apart.
