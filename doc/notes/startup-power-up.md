@@ -47,7 +47,7 @@ A copy of the start-up deck of `signoff sim signoff/renfold.toml startup --corne
 slice, 200 ps largest step), run to 242 ns with vdd, `vcl`, sl0, stby, sae, q0, q1, slp and men
 written out, shows the ramp as intended. While vdd rises to 1.08 V in 52 ns, sae, stby and q
 follow it to under 0.27 V and fall back once ctrl's supply is up, the standby clamp takes sl0
-and `vcl` to about 0.87 V, and the wake after slp falls brings `vcl` to 0.43 V by the first read,
-about 45 ns after the wake. During each read stby lifts by about 0.13 V for the length of sae,
+and `vcl` to about 0.87 V, and after slp falls at 117 ns `vcl` comes down through the writes to
+0.43 V by 180 ns, before the first read. During each read stby lifts by about 0.13 V for the length of sae,
 which couples into it along the slice, and sl0 dips by 8 mV. The transient took 460 time points
 in the first 60 ns, the smallest 1.6 ps.
