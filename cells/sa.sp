@@ -46,85 +46,86 @@ xitrimp trimb trim vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xitrimn trimb trim vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * offset-binary trim units
-* each unit is a pair of switched diffusions: node a (0.49u switches) goes to x1 and node b
+* each unit is a pair of switched diffusions: node a (0.40u switches) goes to x1 and node b
 * (0.15u switches) to x2 when the bit is 1, and the other way round when it is 0, so a unit
 * is only the difference of the two, and the total load never changes
-* 0.49u: a step of 3.03 mV at ff, 85 C in the extracted slice, whose half sets the half-step
-* load of trim mode; 0.52u gave 3.28 mV there with the inv_8 sae and a calibration error of
-* 2.02 mV against the 2.0 mV of trim_calibration. At ss, 0 C the step is 0.77 mV, a range of
-* +-5.75 mV, against 3.87 mV, the largest offset before trim of 20 seeds there in the sign-off
-* run. The drawn x1 and x2 wiring leaves a unit about a third of its schematic step.
+* the units of a bit share their node a and their node b, each drawn as one strip
+* 0.40u: a step of 2.91 mV at ff, 85 C in the extracted slice, whose half sets the half-step
+* load of trim mode; 0.49u gave 0.99 mV at ss, 0 C, about 3.8 mV at ff by the ratio of the two
+* corners, once the drawn x1 wire fell from 9.7 to 5.6 fF. At ss, 0 C the step is 0.75 mV, a
+* range of +-5.61 mV, against 3.87 mV, the largest offset before trim of 20 seeds there in the
+* sign-off run.
 * 0.15u: minimum width
 * bit 3: 8 units
-xsu3_0a1 x1 tc3b u3_0a vdd sg13_lv_pmos w=0.49u l=0.13u
-xsu3_0a2 x2 tc3 u3_0a vdd sg13_lv_pmos w=0.49u l=0.13u
-xsu3_0b1 x2 tc3b u3_0b vdd sg13_lv_pmos w=0.15u l=0.13u
-xsu3_0b2 x1 tc3 u3_0b vdd sg13_lv_pmos w=0.15u l=0.13u
-xsu3_1a1 x1 tc3b u3_1a vdd sg13_lv_pmos w=0.49u l=0.13u
-xsu3_1a2 x2 tc3 u3_1a vdd sg13_lv_pmos w=0.49u l=0.13u
-xsu3_1b1 x2 tc3b u3_1b vdd sg13_lv_pmos w=0.15u l=0.13u
-xsu3_1b2 x1 tc3 u3_1b vdd sg13_lv_pmos w=0.15u l=0.13u
-xsu3_2a1 x1 tc3b u3_2a vdd sg13_lv_pmos w=0.49u l=0.13u
-xsu3_2a2 x2 tc3 u3_2a vdd sg13_lv_pmos w=0.49u l=0.13u
-xsu3_2b1 x2 tc3b u3_2b vdd sg13_lv_pmos w=0.15u l=0.13u
-xsu3_2b2 x1 tc3 u3_2b vdd sg13_lv_pmos w=0.15u l=0.13u
-xsu3_3a1 x1 tc3b u3_3a vdd sg13_lv_pmos w=0.49u l=0.13u
-xsu3_3a2 x2 tc3 u3_3a vdd sg13_lv_pmos w=0.49u l=0.13u
-xsu3_3b1 x2 tc3b u3_3b vdd sg13_lv_pmos w=0.15u l=0.13u
-xsu3_3b2 x1 tc3 u3_3b vdd sg13_lv_pmos w=0.15u l=0.13u
-xsu3_4a1 x1 tc3b u3_4a vdd sg13_lv_pmos w=0.49u l=0.13u
-xsu3_4a2 x2 tc3 u3_4a vdd sg13_lv_pmos w=0.49u l=0.13u
-xsu3_4b1 x2 tc3b u3_4b vdd sg13_lv_pmos w=0.15u l=0.13u
-xsu3_4b2 x1 tc3 u3_4b vdd sg13_lv_pmos w=0.15u l=0.13u
-xsu3_5a1 x1 tc3b u3_5a vdd sg13_lv_pmos w=0.49u l=0.13u
-xsu3_5a2 x2 tc3 u3_5a vdd sg13_lv_pmos w=0.49u l=0.13u
-xsu3_5b1 x2 tc3b u3_5b vdd sg13_lv_pmos w=0.15u l=0.13u
-xsu3_5b2 x1 tc3 u3_5b vdd sg13_lv_pmos w=0.15u l=0.13u
-xsu3_6a1 x1 tc3b u3_6a vdd sg13_lv_pmos w=0.49u l=0.13u
-xsu3_6a2 x2 tc3 u3_6a vdd sg13_lv_pmos w=0.49u l=0.13u
-xsu3_6b1 x2 tc3b u3_6b vdd sg13_lv_pmos w=0.15u l=0.13u
-xsu3_6b2 x1 tc3 u3_6b vdd sg13_lv_pmos w=0.15u l=0.13u
-xsu3_7a1 x1 tc3b u3_7a vdd sg13_lv_pmos w=0.49u l=0.13u
-xsu3_7a2 x2 tc3 u3_7a vdd sg13_lv_pmos w=0.49u l=0.13u
-xsu3_7b1 x2 tc3b u3_7b vdd sg13_lv_pmos w=0.15u l=0.13u
-xsu3_7b2 x1 tc3 u3_7b vdd sg13_lv_pmos w=0.15u l=0.13u
+xsu3_0a1 x1 tc3b u3a vdd sg13_lv_pmos w=0.40u l=0.13u
+xsu3_0a2 x2 tc3 u3a vdd sg13_lv_pmos w=0.40u l=0.13u
+xsu3_0b1 x2 tc3b u3b vdd sg13_lv_pmos w=0.15u l=0.13u
+xsu3_0b2 x1 tc3 u3b vdd sg13_lv_pmos w=0.15u l=0.13u
+xsu3_1a1 x1 tc3b u3a vdd sg13_lv_pmos w=0.40u l=0.13u
+xsu3_1a2 x2 tc3 u3a vdd sg13_lv_pmos w=0.40u l=0.13u
+xsu3_1b1 x2 tc3b u3b vdd sg13_lv_pmos w=0.15u l=0.13u
+xsu3_1b2 x1 tc3 u3b vdd sg13_lv_pmos w=0.15u l=0.13u
+xsu3_2a1 x1 tc3b u3a vdd sg13_lv_pmos w=0.40u l=0.13u
+xsu3_2a2 x2 tc3 u3a vdd sg13_lv_pmos w=0.40u l=0.13u
+xsu3_2b1 x2 tc3b u3b vdd sg13_lv_pmos w=0.15u l=0.13u
+xsu3_2b2 x1 tc3 u3b vdd sg13_lv_pmos w=0.15u l=0.13u
+xsu3_3a1 x1 tc3b u3a vdd sg13_lv_pmos w=0.40u l=0.13u
+xsu3_3a2 x2 tc3 u3a vdd sg13_lv_pmos w=0.40u l=0.13u
+xsu3_3b1 x2 tc3b u3b vdd sg13_lv_pmos w=0.15u l=0.13u
+xsu3_3b2 x1 tc3 u3b vdd sg13_lv_pmos w=0.15u l=0.13u
+xsu3_4a1 x1 tc3b u3a vdd sg13_lv_pmos w=0.40u l=0.13u
+xsu3_4a2 x2 tc3 u3a vdd sg13_lv_pmos w=0.40u l=0.13u
+xsu3_4b1 x2 tc3b u3b vdd sg13_lv_pmos w=0.15u l=0.13u
+xsu3_4b2 x1 tc3 u3b vdd sg13_lv_pmos w=0.15u l=0.13u
+xsu3_5a1 x1 tc3b u3a vdd sg13_lv_pmos w=0.40u l=0.13u
+xsu3_5a2 x2 tc3 u3a vdd sg13_lv_pmos w=0.40u l=0.13u
+xsu3_5b1 x2 tc3b u3b vdd sg13_lv_pmos w=0.15u l=0.13u
+xsu3_5b2 x1 tc3 u3b vdd sg13_lv_pmos w=0.15u l=0.13u
+xsu3_6a1 x1 tc3b u3a vdd sg13_lv_pmos w=0.40u l=0.13u
+xsu3_6a2 x2 tc3 u3a vdd sg13_lv_pmos w=0.40u l=0.13u
+xsu3_6b1 x2 tc3b u3b vdd sg13_lv_pmos w=0.15u l=0.13u
+xsu3_6b2 x1 tc3 u3b vdd sg13_lv_pmos w=0.15u l=0.13u
+xsu3_7a1 x1 tc3b u3a vdd sg13_lv_pmos w=0.40u l=0.13u
+xsu3_7a2 x2 tc3 u3a vdd sg13_lv_pmos w=0.40u l=0.13u
+xsu3_7b1 x2 tc3b u3b vdd sg13_lv_pmos w=0.15u l=0.13u
+xsu3_7b2 x1 tc3 u3b vdd sg13_lv_pmos w=0.15u l=0.13u
 * bit 2: 4 units
-xsu2_0a1 x1 tc2b u2_0a vdd sg13_lv_pmos w=0.49u l=0.13u
-xsu2_0a2 x2 tc2 u2_0a vdd sg13_lv_pmos w=0.49u l=0.13u
-xsu2_0b1 x2 tc2b u2_0b vdd sg13_lv_pmos w=0.15u l=0.13u
-xsu2_0b2 x1 tc2 u2_0b vdd sg13_lv_pmos w=0.15u l=0.13u
-xsu2_1a1 x1 tc2b u2_1a vdd sg13_lv_pmos w=0.49u l=0.13u
-xsu2_1a2 x2 tc2 u2_1a vdd sg13_lv_pmos w=0.49u l=0.13u
-xsu2_1b1 x2 tc2b u2_1b vdd sg13_lv_pmos w=0.15u l=0.13u
-xsu2_1b2 x1 tc2 u2_1b vdd sg13_lv_pmos w=0.15u l=0.13u
-xsu2_2a1 x1 tc2b u2_2a vdd sg13_lv_pmos w=0.49u l=0.13u
-xsu2_2a2 x2 tc2 u2_2a vdd sg13_lv_pmos w=0.49u l=0.13u
-xsu2_2b1 x2 tc2b u2_2b vdd sg13_lv_pmos w=0.15u l=0.13u
-xsu2_2b2 x1 tc2 u2_2b vdd sg13_lv_pmos w=0.15u l=0.13u
-xsu2_3a1 x1 tc2b u2_3a vdd sg13_lv_pmos w=0.49u l=0.13u
-xsu2_3a2 x2 tc2 u2_3a vdd sg13_lv_pmos w=0.49u l=0.13u
-xsu2_3b1 x2 tc2b u2_3b vdd sg13_lv_pmos w=0.15u l=0.13u
-xsu2_3b2 x1 tc2 u2_3b vdd sg13_lv_pmos w=0.15u l=0.13u
+xsu2_0a1 x1 tc2b u2a vdd sg13_lv_pmos w=0.40u l=0.13u
+xsu2_0a2 x2 tc2 u2a vdd sg13_lv_pmos w=0.40u l=0.13u
+xsu2_0b1 x2 tc2b u2b vdd sg13_lv_pmos w=0.15u l=0.13u
+xsu2_0b2 x1 tc2 u2b vdd sg13_lv_pmos w=0.15u l=0.13u
+xsu2_1a1 x1 tc2b u2a vdd sg13_lv_pmos w=0.40u l=0.13u
+xsu2_1a2 x2 tc2 u2a vdd sg13_lv_pmos w=0.40u l=0.13u
+xsu2_1b1 x2 tc2b u2b vdd sg13_lv_pmos w=0.15u l=0.13u
+xsu2_1b2 x1 tc2 u2b vdd sg13_lv_pmos w=0.15u l=0.13u
+xsu2_2a1 x1 tc2b u2a vdd sg13_lv_pmos w=0.40u l=0.13u
+xsu2_2a2 x2 tc2 u2a vdd sg13_lv_pmos w=0.40u l=0.13u
+xsu2_2b1 x2 tc2b u2b vdd sg13_lv_pmos w=0.15u l=0.13u
+xsu2_2b2 x1 tc2 u2b vdd sg13_lv_pmos w=0.15u l=0.13u
+xsu2_3a1 x1 tc2b u2a vdd sg13_lv_pmos w=0.40u l=0.13u
+xsu2_3a2 x2 tc2 u2a vdd sg13_lv_pmos w=0.40u l=0.13u
+xsu2_3b1 x2 tc2b u2b vdd sg13_lv_pmos w=0.15u l=0.13u
+xsu2_3b2 x1 tc2 u2b vdd sg13_lv_pmos w=0.15u l=0.13u
 * bit 1: 2 units
-xsu1_0a1 x1 tc1b u1_0a vdd sg13_lv_pmos w=0.49u l=0.13u
-xsu1_0a2 x2 tc1 u1_0a vdd sg13_lv_pmos w=0.49u l=0.13u
-xsu1_0b1 x2 tc1b u1_0b vdd sg13_lv_pmos w=0.15u l=0.13u
-xsu1_0b2 x1 tc1 u1_0b vdd sg13_lv_pmos w=0.15u l=0.13u
-xsu1_1a1 x1 tc1b u1_1a vdd sg13_lv_pmos w=0.49u l=0.13u
-xsu1_1a2 x2 tc1 u1_1a vdd sg13_lv_pmos w=0.49u l=0.13u
-xsu1_1b1 x2 tc1b u1_1b vdd sg13_lv_pmos w=0.15u l=0.13u
-xsu1_1b2 x1 tc1 u1_1b vdd sg13_lv_pmos w=0.15u l=0.13u
+xsu1_0a1 x1 tc1b u1a vdd sg13_lv_pmos w=0.40u l=0.13u
+xsu1_0a2 x2 tc1 u1a vdd sg13_lv_pmos w=0.40u l=0.13u
+xsu1_0b1 x2 tc1b u1b vdd sg13_lv_pmos w=0.15u l=0.13u
+xsu1_0b2 x1 tc1 u1b vdd sg13_lv_pmos w=0.15u l=0.13u
+xsu1_1a1 x1 tc1b u1a vdd sg13_lv_pmos w=0.40u l=0.13u
+xsu1_1a2 x2 tc1 u1a vdd sg13_lv_pmos w=0.40u l=0.13u
+xsu1_1b1 x2 tc1b u1b vdd sg13_lv_pmos w=0.15u l=0.13u
+xsu1_1b2 x1 tc1 u1b vdd sg13_lv_pmos w=0.15u l=0.13u
 * bit 0: 1 unit
-xsu0_0a1 x1 tc0b u0_0a vdd sg13_lv_pmos w=0.49u l=0.13u
-xsu0_0a2 x2 tc0 u0_0a vdd sg13_lv_pmos w=0.49u l=0.13u
-xsu0_0b1 x2 tc0b u0_0b vdd sg13_lv_pmos w=0.15u l=0.13u
-xsu0_0b2 x1 tc0 u0_0b vdd sg13_lv_pmos w=0.15u l=0.13u
+xsu0_0a1 x1 tc0b u0a vdd sg13_lv_pmos w=0.40u l=0.13u
+xsu0_0a2 x2 tc0 u0a vdd sg13_lv_pmos w=0.40u l=0.13u
+xsu0_0b1 x2 tc0b u0b vdd sg13_lv_pmos w=0.15u l=0.13u
+xsu0_0b2 x1 tc0 u0b vdd sg13_lv_pmos w=0.15u l=0.13u
 
 * half-step trim-mode unit: node a to x2 and node b to x1 while trim is high
 * the same switches as a normal unit, the second of each pair held off, so the node carries the
 * same two diffusions and the unit gives exactly half a step
-xsuta1 x1 vdd uta vdd sg13_lv_pmos w=0.49u l=0.13u
-xsuta2 x2 trimb uta vdd sg13_lv_pmos w=0.49u l=0.13u
+xsuta1 x1 vdd uta vdd sg13_lv_pmos w=0.40u l=0.13u
+xsuta2 x2 trimb uta vdd sg13_lv_pmos w=0.40u l=0.13u
 xsutb1 x2 vdd utb vdd sg13_lv_pmos w=0.15u l=0.13u
 xsutb2 x1 trimb utb vdd sg13_lv_pmos w=0.15u l=0.13u
 * hold both nodes at vdd while trim is low so that they never float; equal on both nodes

@@ -95,13 +95,10 @@ make_device sa_reset   pmos {w 0.5 l 0.13 nf 1 topc 1 botc 1}
 make_device sa_reset_x pmos {w 0.5 l 0.13 nf 1 topc 1 botc 0}
 make_device sa_invp    pmos {w 0.3 l 0.13 nf 1 topc 0 botc 0}
 make_device sa_invn    nmos {w 0.15 l 0.13 nf 1 topc 0 botc 0}
-# Trim unit switches: node a wide, node b at the minimum width
-set unit_width(a) 0.49
-set unit_width(b) 0.15
-foreach kind {a b} {
-    make_device sa_unit_$kind pmos [list w $unit_width($kind) l 0.13 nf 2 topc 0 botc 0]
-}
 make_device sa_hold    pmos {w 0.15 l 0.13 nf 1 topc 0 botc 1}
+# Set the trim unit widths, node a wide and node b at the minimum
+set unit_width(a) 0.40
+set unit_width(b) 0.15
 
 load sa_cap -silent
 box values 0 0 0 0
@@ -123,7 +120,6 @@ proc place {cell x y {orient ""}} {
 set half_width 9.55
 set rail_end 9.0
 set x_node 1.345
-set x_node_bus 1.05
 set x_out 5.0
 set x_sae 6.5
 set bus_nets {tc3 tc3b tc2 tc2b tc1 tc1b tc0 tc0b trim trimb vdd}
@@ -143,39 +139,35 @@ set y_vdd0 3.6
 set y_vdd1 10.3
 
 # Trim groups from the bottom: name, node, units, left gate, right gate
+# Both groups of a bit have their gate rows crossed by the same kind of x connection, a diffusion
+# bar or a Metal2 bridge, so that x1 and x2 see each code line alike.
 set groups {
     {ta a 1 vdd trimb}
     {0a a 1 tc0b tc0}
-    {0b b 1 tc0 tc0b}
     {1a a 2 tc1b tc1}
+    {0b b 1 tc0 tc0b}
     {1b b 2 tc1 tc1b}
     {2a a 4 tc2b tc2}
-    {2b b 4 tc2 tc2b}
     {3a a 8 tc3b tc3}
+    {2b b 4 tc2 tc2b}
     {3b b 8 tc3 tc3b}
     {tb b 1 trimb vdd}
 }
 
-# Space the strips and groups for the width of each
-# A strip wider than 0.26 um moves its neighbours and its gate contacts out by its extra width,
-# so every clearance stays that of the 0.26 um strip.
+# Space the trim groups
+set gate_x 0.255
+set top_gate_x 0.285
+set group_space 0.8
+set bar_inner 0.4
+set bar_outer 0.56
+set gap_bar_inner 0.48
+set gap_bar_outer 0.64
+set top_bar_inner 0.51
+set x_bridge 0.71
 proc unit_extra {kind} {
     global unit_width
     return [expr {max($unit_width($kind) - 0.26, 0.0) / 2.0}]
 }
-proc unit_pitch {kind} {
-    return [expr {0.52 + 2.0 * [unit_extra $kind]}]
-}
-# The generator widens a strip under 0.3 um at its contacts and spaces the gates further out
-proc unit_gate_x {kind} {
-    global unit_width
-    return [expr {$unit_width($kind) < 0.3 ? 0.285 : 0.255}]
-}
-proc unit_contact_x {kind} {
-    global unit_width
-    return [expr {$unit_width($kind) < 0.3 ? 0.57 : 0.51}]
-}
-set group_gap 1.12
 set y_first_unit [expr {12.4 + [unit_extra a]}]
 
 # Place the inverters for the code bits and trim
@@ -205,77 +197,129 @@ rect nwell -$half_width 1.9 $half_width 4.1
 tap_rail vss -$half_width $half_width $y_vss0
 tap_rail vdd -$rail_end $rail_end $y_vdd0
 
-# Place the trim units
-# Each unit pair is one two-gate strip across the axis, so the x1 switch on the left
-# mirrors the x2 switch on the right and the floating unit node sits on the axis.
+# Draw each trim group as one strip across the axis
+# A strip is x1 diffusion, switch, unit node, switch, x2 diffusion, as wide as all units of the
+# group, whose units share the node. Only the half-step nodes carry a contact. Each x diffusion
+# region joins two strips and jogs out past the gate contacts of the upper one. A region is never
+# shared by more devices, because Magic's shares of a region's junction add up to the region only
+# for two devices.
 puts "sa: trim units"
 set contact_rows {}
-set y $y_first_unit
-set first_group 1
+set y_previous_top ""
+set first_of_region 1
+set bridge_ends {}
+set y_next_low 0.0
 foreach group $groups {
     lassign $group name kind count left_net right_net
-    set extra [unit_extra $kind]
-    if {!$first_group} {
-        set y [expr {$y + $group_gap + $extra_before + $extra}]
+    set width [expr {$count * $unit_width($kind)}]
+    if {$y_previous_top eq ""} {
+        set y_low [expr {$y_first_unit - $width / 2.0}]
+    } elseif {$name eq "tb"} {
+        set y_low [expr {$y_previous_top + $group_space + 0.15}]
+    } else {
+        set y_low [expr {max($y_previous_top + $group_space, $y_next_low)}]
     }
-    set first_group 0
-    set extra_before $extra
-    set y_start $y
-    set cell sa_unit_$kind
-    for {set i 0} {$i < $count} {incr i} {
-        if {$i > 0} {
-            set y [expr {$y + [unit_pitch $kind]}]
-        }
-        place $cell 0 $y
-        # Widen the floating unit node contact to the metal1 minimum area
-        rect m1 -0.15 [expr {$y - 0.17}] 0.15 [expr {$y + 0.17}]
+    set y_high [expr {$y_low + $width}]
+    set y_mid [expr {($y_low + $y_high) / 2.0}]
+    set unit_y($name) $y_mid
+    if {$name eq "tb"} {
+        rect pdiff -$top_bar_inner $y_low $top_bar_inner $y_high
+    } else {
+        rect pdiff -$bar_inner $y_low $bar_inner $y_high
+    }
 
-        # Take the x contacts out to the buses
-        # Inside a group the via sits on the bus, clear of its mirror. At the ends of a group it
-        # sits on the contact, because a Metal1 arm there would run beside a gate row.
+    # Run the x diffusions along the strip and, for the upper strip of a region, down to the lower
+    if {$name eq "tb"} {
+        set y_x_contact [expr {$y_high + 0.4}]
         foreach side {-1 1} {
-            if {$i > 0 && $i < $count - 1} {
-                hline m1 [expr {$side * 0.6}] [expr {$side * ($x_node_bus + 0.15)}] $y 0.16
-                via 1 [expr {$side * $x_node_bus}] $y
-            } else {
-                via 1 [expr {$side * [unit_contact_x $kind]}] $y
-                hline m2 [expr {$side * [unit_contact_x $kind]}] [expr {$side * $x_node_bus}] $y 0.2
+            rect pdiff [expr {$side * $top_bar_inner}] [expr {$y_previous_top - 0.2}] \
+                [expr {$side * ($top_bar_inner + 0.16)}] [expr {$y_x_contact + 0.15}]
+        }
+    } else {
+        foreach side {-1 1} {
+            rect pdiff [expr {$side * $bar_inner}] $y_low [expr {$side * $bar_outer}] $y_high
+            if {!$first_of_region} {
+                rect pdiff [expr {$side * $gap_bar_inner}] [expr {$y_previous_top - 0.2}] \
+                    [expr {$side * $gap_bar_outer}] [expr {$y_low + 0.2}]
             }
         }
-        set unit_y($name) $y
     }
-    set y_end $y
 
-    # Contact the gates below the group, and above it for the last group
-    # The last group then mirrors the first about the middle of the array, so that its trimb
-    # row sees the same neighbours as the first group's.
-    if {$name eq "tb"} {
-        set y_gate [expr {$y_end + 0.45 + $extra}]
-        set y_far [expr {$y_start - 0.255 - $extra}]
-    } elseif {$name eq "ta"} {
-        # Bring the trimb row of a wide first group as near its strip as the contacts allow,
-        # because x2 sees it where x1 sees the trimb row of tb, which is 0.15 um wide
-        set y_gate [expr {$y_start - 0.45 - max($extra - 0.1, 0.0)}]
-        set y_far [expr {$y_end + 0.255 + $extra}]
-    } else {
-        set y_gate [expr {$y_start - 0.45 - $extra}]
-        set y_far [expr {$y_end + 0.255 + $extra}]
+    # Contact the region at the end where its bridge leaves
+    # A contact above a narrow group keeps the distance to the group's own gate row that it has
+    # above a wide one, and the next group moves up to make room. The contact diffusion reaches
+    # down to the gap bar where the two would otherwise leave a notch.
+    if {$name ne "ta" && $name ne "tb"} {
+        if {$first_of_region} {
+            set y_contact [expr {$y_low + 0.2}]
+            set y_pad_low $y_low
+        } else {
+            set y_contact [expr {max($y_high + 0.1, $y_low + 0.59)}]
+            set y_next_low [expr {$y_contact + 0.7}]
+            set y_pad_low [expr {$y_high - 0.2}]
+            if {$y_pad_low - ($y_low + 0.2) < 0.21} {
+                set y_pad_low $y_low
+            }
+        }
+        foreach side {-1 1} {
+            set x [expr {$side * $x_bridge}]
+            rect pdiff [expr {$side * $bar_outer}] [expr {min($y_contact - 0.15, $y_pad_low)}] \
+                [expr {$x + $side * 0.15}] [expr {$y_contact + 0.15}]
+            rect pdiffc [expr {$x - 0.08}] [expr {$y_contact - 0.08}] \
+                [expr {$x + 0.08}] [expr {$y_contact + 0.08}]
+            via 1 $x $y_contact
+        }
+        lappend bridge_ends $y_contact
     }
+    set y_previous_top $y_high
+    set first_of_region [expr {!$first_of_region}]
+
+    # Contact the gates below the group
+    # The last group's gates sit 0.03 um further out for the contact on its narrow node.
+    set x_gate [expr {$name eq "tb" ? $top_gate_x : $gate_x}]
+    set y_gate [expr {$y_low - ($name eq "tb" ? 0.4 : 0.24)}]
     foreach side {-1 1} net [list $left_net $right_net] {
-        set x [expr {$side * [unit_gate_x $kind]}]
+        set x [expr {$side * $x_gate}]
         poly_contact $x $y_gate
-        vline poly $x $y_gate $y_far 0.13
-        lappend contact_rows [list $side $net $y_gate [expr {[unit_gate_x $kind] - 0.13}]]
+        vline poly $x $y_gate [expr {$y_high + 0.18}] 0.13
+        lappend contact_rows [list $side $net $y_gate [expr {$x_gate - 0.13}]]
+    }
+
+    # Run the bars on below the first group, so that its gate rows cross them as the last
+    # group's rows do
+    if {$name eq "ta"} {
+        foreach side {-1 1} {
+            rect pdiff [expr {$side * $gap_bar_inner}] [expr {$y_gate - 0.25}] \
+                [expr {$side * $gap_bar_outer}] $y_high
+        }
     }
 }
-set y_top_unit $y_end
+set y_top_unit $unit_y(tb)
 
-# Join the unit contacts on the x1 and x2 buses
-# The buses run well clear of the axis, so that x1 and x2 see little of each other.
+# Join the regions with Metal2 bridges across the gate rows of the narrow groups
+foreach {y_from y_to} $bridge_ends {
+    foreach side {-1 1} {
+        vline m2 [expr {$side * $x_bridge}] $y_from $y_to 0.2
+    }
+}
+
+# Contact the half-step unit nodes
+# The narrow node of the last unit is widened at its contact, 0.07 um clear of its gates.
+rect pdiffc -0.08 [expr {$unit_y(ta) - 0.08}] 0.08 [expr {$unit_y(ta) + 0.08}]
+rect pdiff -0.15 [expr {$unit_y(tb) - 0.15}] 0.15 [expr {$unit_y(tb) + 0.15}]
+rect pdiffc -0.08 [expr {$unit_y(tb) - 0.08}] 0.08 [expr {$unit_y(tb) + 0.08}]
+
+# Take the top region to the trunks above the last unit
+set x_contact [expr {$top_bar_inner + 0.15}]
 foreach side {-1 1} {
-    vline m2 [expr {$side * $x_node_bus}] [expr {$y_first_unit - 0.1}] [expr {$y_top_unit + 0.65}] 0.2
-    via 2 [expr {$side * $x_node_bus}] [expr {$y_top_unit + 0.5}]
-    hline m3 [expr {$side * $x_node_bus}] [expr {$side * $x_node}] [expr {$y_top_unit + 0.5}] 0.3
+    set x [expr {$side * $x_contact}]
+    rect pdiff [expr {$x - 0.15}] [expr {$y_x_contact - 0.15}] \
+        [expr {$x + 0.15}] [expr {$y_x_contact + 0.15}]
+    rect pdiffc [expr {$x - 0.08}] [expr {$y_x_contact - 0.08}] \
+        [expr {$x + 0.08}] [expr {$y_x_contact + 0.08}]
+    via 1 $x $y_x_contact
+    hline m2 $x [expr {$side * $x_node}] $y_x_contact 0.3
+    via 2 [expr {$side * $x_node}] $y_x_contact
 }
 
 # Hold the half-step nodes at vdd while trim is low
@@ -514,8 +558,16 @@ foreach side {-1 1} {
 
 # Run the x node trunks on Metal3 from the units to the upper pair row
 foreach side {-1 1} {
-    vline m3 [expr {$side * $x_node}] [expr {$y_top_unit + 0.35}] [expr {$y_row2 + 0.25}] 0.2
+    vline m3 [expr {$side * $x_node}] [expr {$y_x_contact - 0.15}] [expr {$y_row2 + 0.25}] 0.2
 }
+
+# Shield the trunks from each other between the trim array and the pair
+# A vdd line and a vss line on the axis take the Metal3 coupling between the trunks. sae crosses
+# the axis between the two lines.
+vline m3 0 [expr {$y_x_contact - 0.15}] [expr {$y_sae - 0.45}] 0.2
+stack 1 2 0 $y_vdd2
+vline m3 0 [expr {$y_sae + 0.45}] [expr {$y_row1 - 0.5}] 0.2
+stack 1 2 0 $y_vss1
 
 # Take sae to the reset gates round the outside on Metal4
 # An sae line on the axis would run beside both x node trunks and load them.

@@ -1,11 +1,13 @@
 # Trim step of the extracted slice
 
-The trim units of `sa` are sized on the extracted slice. The drawn x1 and x2 carry about 9 fF of
-wire each and 1.3 fF between them, which the schematic does not have, and with the first unit
+The trim units of `sa` are sized on the extracted slice. The drawn x1 and x2 carried about 9 fF
+of wire each and 1.3 fF between them, which the schematic does not have, and with the first unit
 width (0.26u node a, 0.15u node b) the extracted step at ss was about a third of the schematic's.
-Node a is now 0.52u and node b stays at the minimum 0.15u. The schematic in cells/sa.sp has the
-same widths. signoff/renfold.toml now gives the slice its `layout` key, so every macro bench,
-trimstep and trim among them, simulates the extraction.
+Node a went to 0.52u and then 0.49u on that drawing. The present drawing of `sa`, with one strip
+a trim group, carries 5.7 fF on each of x1 and x2 and 0.80 fF between them
+(doc/notes/slice-layout.md), and node a is 0.40u there. Node b stays at the minimum 0.15u. The
+schematic in cells/sa.sp has the same widths. signoff/renfold.toml gives the slice its `layout`
+key, so every macro bench, trimstep and trim among them, simulates the extraction.
 
 ## How the figures were run
 
@@ -189,7 +191,54 @@ sae driver and the read timing, and which of them moved the offsets was not run 
 At ff half a step at 85 C plus the drift of the systematic offset from 27 C is 2.12 mV, under
 its 3 mV.
 
+## One strip a group, 0.40u units
+
+The drawing with one strip a trim group takes x1 and x2 from 9.7 to 5.7 fF of wire, so the same
+unit gives a larger step. With 0.49u the step at ss, 0 C rose from 0.77 to 0.99 mV, and at ff the
+trimstep bench stopped: at code 12 the offset lay beyond the 5 uA with which the bench drives the
+read before each trial, so that read gave q = 0 where it was driven to q = 1. By the ratio of
+the step at ff, 85 C to the step at ss, 0 C (3.85 to 3.89 in this drawing), 0.49u would give about
+3.8 mV at ff. Node a went to 0.40u, which puts the step at ss, 0 C inside its window:
+at least 0.62 mV, so that 7.5 steps cover 3.87 mV with 20% to spare, and at most 0.79 mV, so
+that ff stays at or under 3.1 mV.
+
+| Node a | Step at ss, 27 C / 0 C | Step at ff, 27 C / 85 C | Half step plus drift at ff | Drawing |
+|---|---|---|---|---|
+| 0.49u | 1.15 / 0.99 mV | stopped, see above | | one strip a group, no shield lines |
+| 0.40u | 0.86 / 0.76 mV | 2.61 / 2.93 mV | 2.05 mV | one strip a group, no shield lines |
+| 0.40u | 0.86 / 0.75 mV | 2.60 / 2.91 mV | 1.88 mV | this drawing |
+
+Every row is extracted, from `signoff sim signoff/renfold.toml trimstep --corner C -j 1` on the
+tree of this drawing at the stage named (the shield lines between the trunks came last). The
+figures of this drawing:
+
+| Corner | Step at 27 C | Step at corner | Systematic at 27 C | Systematic at corner | Half step at 27 C | Half step at corner |
+|---|---|---|---|---|---|---|
+| ss | 0.86 mV | 0.75 mV | -1.88 mV | -1.73 mV | 0.44 mV | 0.37 mV |
+| ff | 2.60 mV | 2.91 mV | -4.50 mV | -5.09 mV | 1.07 mV | 1.30 mV |
+
+At ss the range at 0 C is +-5.61 mV, which covers the 3.87 mV of the sign-off run with 45% to
+spare. At ff the step at 85 C is 2.91 mV, 0.29 mV under the 3.2 mV of trim_step_ff, and half a
+step at 85 C plus the drift of the systematic offset from 27 C is 1.30 + 0.58 = 1.88 mV, under
+its 3 mV. Every firing of the ss run was decided when sae fell. At ff one of 226 was not, a
+trial at the crossing of a search, where the decision is expected to be slow.
+
+`signoff sim signoff/renfold.toml trim --corner ff --samples 3 -j 1` on this drawing (extracted,
+seeds 1 to 3) gave these figures.
+
+| Figure | Least | Greatest | Limit |
+|---|---|---|---|
+| code after calibration | 8 | 10 | |
+| offset before trim, mid code | -4.92 mV | -0.06 mV | |
+| residual | 0.05 mV | 1.09 mV | 4 mV |
+| calibration error | 1.34 mV | 1.44 mV | 2.0 mV |
+
+The calibration error follows the half-step load of trim mode. With the 0.52u strips and the
+inv_8 sae driver, 20 samples at ff had given 1.50 to 2.02 mV with a half step of 1.66 mV at
+85 C. Here the half step is 1.30 mV. Three samples do not bound the 20 of the sign-off run.
+
 ## Not run
 
 The schematic trimstep at tt, ff, sf and fs and the schematic trim bench at ss were not run on
-this tree.
+this tree. On the drawing with one strip a group, trimstep ran at ss and ff only, and the trim
+bench at ff with three samples only.
