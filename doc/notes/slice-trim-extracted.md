@@ -196,11 +196,11 @@ its 3 mV.
 The drawing with one strip a trim group takes x1 and x2 from 9.7 to 5.7 fF of wire, so the same
 unit gives a larger step. With 0.49u the step at ss, 0 C rose from 0.77 to 0.99 mV, and at ff the
 trimstep bench stopped: at code 12 the offset lay beyond the 5 uA with which the bench drives the
-read before each trial, so that read gave q = 0 where it was driven to q = 1. By the ratio of
-the step at ff, 85 C to the step at ss, 0 C (3.85 to 3.89 in this drawing), 0.49u would give about
-3.8 mV at ff. Node a went to 0.40u, which puts the step at ss, 0 C inside its window:
-at least 0.62 mV, so that 7.5 steps cover 3.87 mV with 20% to spare, and at most 0.79 mV, so
-that ff stays at or under 3.1 mV.
+read before each trial, so that read gave q = 0 where it was driven to q = 1. By the ratio of the
+step at ff, 85 C to the step at ss, 0 C (3.85 to 3.89 in this drawing), 0.49u would give about
+3.8 mV at ff. Node a went to 0.40u, which puts the step at ss, 0 C inside its window: at least
+0.62 mV, so that 7.5 steps cover 3.87 mV with 20% to spare, and at most 0.79 mV, so that ff stays
+at or under 3.1 mV.
 
 | Node a | Step at ss, 27 C / 0 C | Step at ff, 27 C / 85 C | Half step plus drift at ff | Drawing |
 |---|---|---|---|---|
@@ -216,12 +216,16 @@ figures of this drawing:
 |---|---|---|---|---|---|---|
 | ss | 0.86 mV | 0.75 mV | -1.88 mV | -1.73 mV | 0.44 mV | 0.37 mV |
 | ff | 2.60 mV | 2.91 mV | -4.50 mV | -5.09 mV | 1.07 mV | 1.30 mV |
+| tt | 1.74 mV | 1.74 mV | -3.14 mV | -3.14 mV | 0.81 mV | 0.81 mV |
+| sf | 1.26 mV | 1.15 mV | -2.36 mV | -2.24 mV | 0.56 mV | 0.50 mV |
+| fs | 1.24 mV | 1.58 mV | -2.35 mV | -2.82 mV | 0.60 mV | 0.77 mV |
 
 At ss the range at 0 C is +-5.61 mV, which covers the 3.87 mV of the sign-off run with 45% to
 spare. At ff the step at 85 C is 2.91 mV, 0.29 mV under the 3.2 mV of trim_step_ff, and half a
 step at 85 C plus the drift of the systematic offset from 27 C is 1.30 + 0.58 = 1.88 mV, under
-its 3 mV. Every firing of the ss run was decided when sae fell. At ff one of 226 was not, a
-trial at the crossing of a search, where the decision is expected to be slow.
+its 3 mV. Every firing of the ss, tt and fs runs was decided when sae fell. At ff one of 226 was
+not, and at sf one of 182, each a trial at the crossing of a search, where the decision is
+expected to be slow.
 
 `signoff sim signoff/renfold.toml trim --corner ff --samples 3 -j 1` on this drawing (extracted,
 seeds 1 to 3) gave these figures.
@@ -235,10 +239,12 @@ seeds 1 to 3) gave these figures.
 
 The calibration error follows the half-step load of trim mode. With the 0.52u strips and the
 inv_8 sae driver, 20 samples at ff had given 1.50 to 2.02 mV with a half step of 1.66 mV at
-85 C. Here the half step is 1.30 mV. Three samples do not bound the 20 of the sign-off run.
+85 C. Here the half step is 1.30 mV. The same command at ss gave codes 8 to 11, offsets before
+trim of -1.15 to +0.19 mV, residuals of 0.30 to 1.16 mV and calibration errors of 0.48 to
+0.51 mV. Three samples do not bound the 20 of the sign-off run.
 
 ## Not run
 
 The schematic trimstep at tt, ff, sf and fs and the schematic trim bench at ss were not run on
-this tree. On the drawing with one strip a group, trimstep ran at ss and ff only, and the trim
-bench at ff with three samples only.
+this tree. On the drawing with one strip a group, the trim bench ran at ss and ff with three
+samples only, and at no other corner.
