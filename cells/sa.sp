@@ -123,8 +123,8 @@ xsu0_0b2 x1 tc0 u0b vdd sg13_lv_pmos w=0.15u l=0.13u
 
 * half-step trim-mode unit: node a to x2 and node b to x1 while trim is high
 * the same switches as a normal unit, the second of each pair held off, so the node carries the
-* same two diffusions and the unit gives half a step in the schematic; the drawn unit, whose
-* nodes alone carry the contacts of the hold devices, gives 0.41 to 0.51 of a step (trimstep at ss and ff)
+* same two diffusions and the unit gives half a step in the schematic. The drawn unit, whose
+* nodes alone carry the hold devices' contacts, gives 0.41 to 0.51 of a step (trimstep, ss and ff).
 xsuta1 x1 vdd uta vdd sg13_lv_pmos w=0.40u l=0.13u
 xsuta2 x2 trimb uta vdd sg13_lv_pmos w=0.40u l=0.13u
 xsutb1 x2 vdd utb vdd sg13_lv_pmos w=0.15u l=0.13u
