@@ -19,11 +19,11 @@ CELL_NODE = "xdut.xarray.xr{row}.x{column}.{node}"
 LEVEL = {0: "0", 1: "{vdd}"}
 # inner nets of the drawn slice in .ic lines, since every macro bench simulates its extraction:
 # signoff flattens the slice, so clamp's stbyb is xclamp_stbyb, and numbers its devices, which
-# makes the 1 pF vcl MIM x48. signoff maps a probe's schematic name (v(xs.xsa.x1)) onto the
-# extraction but leaves .ic lines as written. A drawing that numbers the MIM otherwise voids the
-# wake and burst runs with an .ic on a node that does not exist.
+# makes the 1 pF vcl MIM x38. signoff maps a probe's schematic name (v(xs.xsa.x1)) onto the
+# extraction but leaves .ic lines as written, so a drawing that numbers the MIM otherwise must
+# change this name; .ci/run compares it with the extraction (--check-extraction).
 SLICE_STBYB = "xclamp_stbyb"
-SLICE_VCL_MIM = "x48"
+SLICE_VCL_MIM = "x38"
 SENSE_SAVE = ".save v(xdut.sae) " + " ".join("v(xdut.so%d) v(xdut.sob%d)" % (b, b) for b in range(4))
 # 0.2 us of standby with the clock stopped in the start-up bench: the macro's standby costs minutes
 # a microsecond, and the wake benches start from the levels of a long standby instead
@@ -615,7 +615,42 @@ def checkerboard_word(address):
     return 0xF if (row + column) % 2 else 0x0
 
 
+def vcl_mim(extraction):
+    """Instance name of the MIM from vcl to vdda in the slice's extraction, lower case."""
+    names = []
+    inside = False
+    with open(extraction) as handle:
+        for line in handle:
+            words = line.split()
+            if not words:
+                continue
+            keyword = words[0].lower()
+            if keyword == ".subckt":
+                inside = len(words) > 1 and words[1] == "slice"
+            elif keyword.startswith(".ends"):
+                inside = False
+            elif inside and keyword.startswith("x") and len(words) >= 4 and words[3] == "cap_cmim" \
+                    and set(words[1:3]) == {"vcl", "vdda"}:
+                names.append(keyword)
+    if len(names) != 1:
+        raise ValueError("%s has %d MIMs from vcl to vdda in the slice, not one" % (extraction, len(names)))
+    return names[0]
+
+
+def check_extraction(extraction):
+    """Exit status 1 when the decks' .ic name of the vcl MIM is not the extraction's."""
+    name = vcl_mim(extraction)
+    if name != SLICE_VCL_MIM:
+        print("the extraction names the vcl MIM %s, the wake and burst decks %s: set SLICE_VCL_MIM"
+              % (name, SLICE_VCL_MIM))
+        return 1
+    print("vcl MIM of the extraction: %s, as in the decks" % name)
+    return 0
+
+
 def main():
+    if len(sys.argv) == 3 and sys.argv[1] == "--check-extraction":
+        sys.exit(check_extraction(sys.argv[2]))
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
     builds = [("march", march), ("march64", lambda: march(all_words=True)),
               ("read", read_bench), ("standby", standby_bench), ("startup", startup_bench),
