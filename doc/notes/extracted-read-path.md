@@ -126,7 +126,9 @@ The wake and burst decks start the slices by `.ic` on inner nets. signoff maps a
 schematic name onto the flattened extraction but leaves `.ic` lines as written, and the first
 wake runs on the extraction were voided by "IC on non-existent node" for xclamp.stbyb and the
 vcl MIM's internal node xdc.1. tools/make_benches.py now writes the extraction's names,
-xclamp_stbyb and x48.1, the number that signoff's extraction gives the 1 pF MIM. A short deck
+xclamp_stbyb and the MIM's extracted device name with its internal node, x48.1 in that drawing
+and x38.1 since the compact trim array (doc/notes/slice-layout.md). `.ci/run` compares the name
+in the decks with the extraction (`python3 tools/make_benches.py --check-extraction`). A short deck
 of wake_ss (first 60 ns, ss) showed the start: vcl 0.634 V at the start and 0.623 V at 40 ns
 against the 0.631 V it is set to, sl0 dipping to 0.53 V at 5 ns and back at 0.62 V by 40 ns, and
 the wake then pulling vcl to 0.540 V by 59 ns. `signoff sim` on the extraction: wake_ss and
