@@ -286,10 +286,19 @@ were worked on. Each was reproduced with the amplifier or slice alone before the
      - ``cell`` bench at fs and sf, 20 seeds each.
    * - G7
      - sae from the third delay pair together with the held dl precharge read four bits wrong
-       in the wake benches at ss and sf.
+       in the wake benches at ss and sf. The waveforms show dl and dlb still 126 mV apart with
+       the previous read's data at the next read, because those decks started the vcl MIM
+       uncharged, so vcl stood near 1.0 V in standby and the NMOS dl precharge, with its gate at
+       vdd, could not bring the lines back to vcl (doc/notes/wake-dl-residue.md).
      - Broke wake_ss_errors and wake_sf_errors.
-     - saedrv takes sae from the sixth pair again (doc/notes/sae-timing.md).
-     - ``wake_ss`` and ``wake_sf`` benches.
+     - The wake decks start the MIM at its standby level, and there the third pair reads every
+       bit. On the extraction the split on dl at ff rules out the third pair (3.8 mV) and leaves
+       19.3 mV with the fourth. A build copy of saedrv with sae from the fourth pair gave 3.51 ns
+       at ss and passed read, wake, trimstep, march, burst and start-up, but read 15 of 16 bits
+       wrong in the power-up bench at ss, so saedrv keeps the sixth pair. The residue also bounds
+       ``vcl`` at the wake: with the fourth pair wake_ss fails from a standby 0.2 V above its
+       settled level at ss, where the sixth pair reads every bit.
+     - ``wake_ss`` and ``wake_sf`` benches; ``read`` (split_dl_mv) and ``powerup`` benches.
    * - G8
      - The first drawing of the amplifier, extracted into the slice, cut the trim step at ff
        from 2.45 mV to 1.37 mV and gave -1.6 mV of systematic offset at 27 C and -2.9 mV at

@@ -4,7 +4,8 @@ The tree keeps the earlier saedrv (sae from the sixth pair, held on sdone). The 
 below, with sae from the third pair, was in the sign-off run of the commit "Sense path: MIM
 kickback capacitors, dout latch two gates from the sense nodes, dl precharge held off in reads
 until sae falls, sae from the third delay pair, 1 pF vcl capacitor, trim bench operating point
-from .ic", where the wake benches at ss and sf read four bits wrong (see the last section).
+from .ic", where the wake benches at ss and sf read four bits wrong (see the last section). How
+early sae can go on the extracted slice is in doc/notes/wake-dl-residue.md.
 
 saedrv (cells/saedrv.sp) times sae from wlon with NMOS-limited delay pairs whose stacks track the
 cell's read current. sae and the read word-line stop (san) now take the third pair (sready),
@@ -236,3 +237,9 @@ Only the pair fails. After the wake at ss `vcl` still stands about 67 mV above i
 the next read comes while dl is still short of `vcl`. This cause is inferred from those runs and
 the wake levels; its waveforms were not read. The held dl precharge decides the residual offset
 at ff (doc/notes/dl-precharge-decision.md), so saedrv went back to the sixth pair.
+
+The waveforms, read later on a copy of that commit, do not bear the inference out. Those wake
+decks started the vcl MIM uncharged, so `vcl` stood near 1.0 V in standby and 0.2 V to 0.3 V above
+its awake level in the first reads, where the NMOS dl precharge could not clear the previous
+read's data from dl and dlb (doc/notes/wake-dl-residue.md). With the MIM started at its standby
+level, as the decks now do, the third pair read every bit of wake_ss.
