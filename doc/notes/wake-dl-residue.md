@@ -5,10 +5,10 @@ saedrv (cells/saedrv.sp) takes sae and the read word-line stop (san) from the si
 doc/notes/sae-timing.md, "Taken back"). This note gives the cause of those wrong bits, read from the
 waveforms, and how early sae can go on the extracted slice. A build copy of saedrv with sae from the
 fourth pair (sd4) and its hold through two delay gates put sae 2.07 ns after the clock at ss
-(1.08 V, 0 C) instead of 2.50 ns, and the access time at 3.51 ns instead of 3.92 ns. It passed the read,
-wake, trimstep, march, burst and start-up benches, but failed 15 of the 16 bits of the power-up
-bench at ss, where the cells had settled against their power-up bias during the supply ramp, so the
-tree keeps the sixth pair.
+(1.08 V, 0 C) instead of 2.50 ns, and the access time at 3.51 ns instead of 3.92 ns. It passed the
+read, wake, trimstep, march, burst and start-up benches, but failed 15 of the 16 bits of the
+power-up bench at ss, where the cells had settled against their power-up bias during the supply
+ramp, so the tree keeps the sixth pair.
 
 ## Cause of G7
 
@@ -53,10 +53,10 @@ the edge of cycle 6 dl 0.747 V, dlb 0.874 V and `vcl` 0.788 V, so dl - dlb was -
 against +250 mV on the bitlines, and again all four bits of cycle 6 were wrong.
 
 The same commit with only the two `.ic` lines added (the MIM's internal node of each slice at
-0.631 V and vdda at the supply, as the wake decks now have) read every bit of wake_ss at ss (`signoff
-sim`, schematic, 0 errors). The wrong bits came from the bench's start, not from the wake of a
-settled standby, and the inference in doc/notes/sae-timing.md (`vcl` 67 mV high after the wake) was
-not the cause. That the sixth pair, or the dl precharge following pc, passed the same start fits
+0.631 V and vdda at the supply, as the wake decks now have) read every bit of wake_ss at ss
+(`signoff sim`, schematic, 0 errors). The wrong bits came from the bench's start, not from the wake
+of a settled standby, and the inference in doc/notes/sae-timing.md (`vcl` 67 mV high after the wake)
+was not the cause. That the sixth pair, or the dl precharge following pc, passed the same start fits
 this, since they give the mux 0.5 ns more before sae, or the precharge about 1.8 ns more, while
 `vcl` is still falling; those runs were not repeated with waveforms.
 
@@ -180,8 +180,8 @@ saedrv of the tree (the read figures of the tree are `signoff sim signoff/renfol
 
 The power-up bench failure of the copy is in the cells, not in the read. A copy of its run folder
 with `wrdata` (extracted, ss, the bench's own `tran` without `uic`) shows sae rising 2.13 ns to
-2.15 ns after the clock in cycles 26 to 29 and every amplifier following its bitlines: in cycle 26 (row
-15, column 0) bl0 - blb0 was -182 mV and dl - dlb -39 mV at sae, and q read 0, where the bench
+2.15 ns after the clock in cycles 26 to 29 and every amplifier following its bitlines: in cycle 26
+(row 15, column 0) bl0 - blb0 was -182 mV and dl - dlb -39 mV at sae, and q read 0, where the bench
 expects the 1 of the cell's power-up bias (10 mV on one node at zero supply). The 15 cells had
 settled the other way during the supply ramp. In that ramp no word line rose above 0.2 V, while ctrl
 stirred part way as the supply passed 0.6 V to 0.75 V (wle to 0.35 V, wlon 0.43 V, sd4 0.46 V, sae
