@@ -295,8 +295,8 @@ were worked on. Each was reproduced with the amplifier or slice alone before the
        bit. On the extraction the split on dl at ff rules out the third pair (3.8 mV) and leaves
        19.3 mV with the fourth. A build copy of saedrv with sae from the fourth pair gave 3.51 ns
        at ss and passed read, wake, trimstep, march, burst and start-up, but failed 15 of 16 bits
-       in the power-up bench at ss, where the cells settled against their power-up bias during
-       the supply ramp and were read as they stood, so saedrv keeps the sixth pair. The residue
+       in the power-up bench at ss, where 15 cells held the opposite of their power-up bias and
+       were read as they stood, so saedrv keeps the sixth pair. The residue
        also bounds ``vcl`` at the wake: with the fourth pair wake_ss fails from a standby 0.2 V
        above its settled level at ss, where the sixth pair reads every bit.
      - ``wake_ss`` and ``wake_sf`` benches; ``read`` (split_dl_mv) and ``powerup`` benches.

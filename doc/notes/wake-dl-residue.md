@@ -7,8 +7,8 @@ waveforms, and how early sae can go on the extracted slice. A build copy of saed
 fourth pair (sd4) and its hold through two delay gates put sae 2.07 ns after the clock at ss
 (1.08 V, 0 C) instead of 2.50 ns, and the access time at 3.51 ns instead of 3.92 ns. It passed the
 read, wake, trimstep, march, burst and start-up benches, but failed 15 of the 16 bits of the
-power-up bench at ss, where the cells had settled against their power-up bias during the supply
-ramp, so the tree keeps the sixth pair.
+power-up bench at ss, where 15 cells held the opposite of their power-up bias and were read as
+they stood, so the tree keeps the sixth pair.
 
 ## Cause of G7
 
@@ -177,17 +177,22 @@ saedrv of the tree (the read figures of the tree are `signoff sim signoff/renfol
 | startup, bit errors | ss | 0 (README) | 0 |
 | startup, bit errors | fs | 0 (README) | 0 |
 | powerup, bit errors | ss | 0 | 15 of 16 |
+| powerup, bit errors | sf | 0 (README) | 0 |
 
 The power-up bench failure of the copy is in the cells, not in the read. A copy of its run folder
 with `wrdata` (extracted, ss, the bench's own `tran` without `uic`) shows sae rising 2.13 ns to
 2.15 ns after the clock in cycles 26 to 29 and every amplifier following its bitlines: in cycle 26
 (row 15, column 0) bl0 - blb0 was -182 mV and dl - dlb -39 mV at sae, and q read 0, where the bench
-expects the 1 of the cell's power-up bias (10 mV on one node at zero supply). The 15 cells had
-settled the other way during the supply ramp. In that ramp no word line rose above 0.2 V, while ctrl
+expects the 1 of the cell's power-up bias (10 mV on one node at zero supply). The 15 cells held the
+opposite of their bias. In that ramp no word line rose above 0.2 V, while ctrl
 stirred part way as the supply passed 0.6 V to 0.75 V (wle to 0.35 V, wlon 0.43 V, sd4 0.46 V, sae
-0.24 V at 33 ns to 38 ns), and the bitlines of a pair stood up to 16 mV apart before precharge held
-them. What in the copy turned the cells was not found, and the tree's run was not written out for
-comparison.
+0.24 V at 33 ns to 38 ns), and the bitlines of a pair stood up to 36 mV apart before precharge held
+them. The same copy of the tree's run folder shows the ramp alike within millivolts (ctrl's partial
+firing within 0.05 V, bl0 - blb0 -15.6 mV at 30 ns and -36 mV at 35 ns in both runs), and still
+the cell of row 15, column 0 gave +234 mV on its bitlines in cycle 26 with the tree and -182 mV
+with the copy. That points to a power-up state that 10 mV of bias does not hold against small
+differences, but the cells' own nodes were not written out, so it is not confirmed. The copy read
+every bit of the power-up bench at sf.
 
 The trimstep bench at ff left four firings unresolved on the tree (so and sob 0.045 V apart when sae
 fell, against 0.8 of the supply), which no row counts. With the copy sae stays high 1.32 ns there
@@ -219,7 +224,7 @@ the bench still counts the cycle as quiet. They are the same with either saedrv.
 The trim bench with mismatch samples (residual_offset), which fires through the window block and so
 through saedrv, was not run with the copy; the residual offset after trim and the split-on-dl rule
 above come from the tree. Nor were the read bench at tt, sf and fs, the march at the other corners,
-the wake benches at fs and ff, the power-up bench at sf, the block-energy bench and the slice
+the wake benches at fs and ff, the block-energy bench and the slice
 benches. The pair-5 build copy ran only the read bench at ff, and the pair-3 copy only the read
 bench at ss and ff and the wake benches. The 141040b copy ran schematic, as that commit had no
 layout key; every other run here is on the extraction.
