@@ -184,7 +184,7 @@ with `wrdata` (extracted, ss, the bench's own `tran` without `uic`) shows sae ri
 2.15 ns after the clock in cycles 26 to 29 and every amplifier following its bitlines: in cycle 26
 (row 15, column 0) bl0 - blb0 was -182 mV and dl - dlb -39 mV at sae, and q read 0, where the bench
 expects the 1 of the cell's power-up bias (10 mV on one node at zero supply). The 15 cells held the
-opposite of their bias. In that ramp no word line rose above 0.2 V, while ctrl
+opposite of their bias. During the supply ramp no word line rose above 0.2 V, while ctrl
 stirred part way as the supply passed 0.6 V to 0.75 V (wle to 0.35 V, wlon 0.43 V, sd4 0.46 V, sae
 0.24 V at 33 ns to 38 ns), and the bitlines of a pair stood up to 36 mV apart before precharge held
 them. The same copy of the tree's run folder shows the ramp alike within millivolts (ctrl's partial
