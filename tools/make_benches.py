@@ -202,6 +202,32 @@ def read_checks(cycles, name):
     return lines
 
 
+def stored_read_checks(cycles, name):
+    """Count q bits that differ from what the cell held at the read's edge, and cells that a
+    read left holding the other value; for reads of a power-up state, which no bias decides."""
+    lines = ["let %s = 0" % name, "let half = vdd/2"]
+    for index, cycle in enumerate(cycles):
+        if "expect" not in cycle:
+            continue
+        row, column = cycle["address"] // 4, cycle["address"] % 4
+        lines.append("let edge = %g + %d*tclk" % (START, index))
+        for bit in range(4):
+            cell = "v(%s)" % CELL_NODE.format(row=row, column=4 * bit + column, node="q")
+            read_label, before, after = "s%d_%d" % (index, bit), "c%d_%d" % (index, bit), "h%d_%d" % (index, bit)
+            lines.append("meas tran %s find v(q%d) at=$&t%d" % (read_label, bit, index))
+            lines.append("meas tran %s find %s at=$&edge" % (before, cell))
+            lines.append("meas tran %s find %s at=$&t%d" % (after, cell, index))
+            lines.append("if (%s - half)*(%s - half) < 0" % (read_label, before))
+            lines.append("  let %s = %s + 1" % (name, name))
+            lines.append("  echo \"miss in cycle %d, bit %d\"" % (index, bit))
+            lines.append("end")
+            lines.append("if (%s - half)*(%s - half) < 0" % (after, before))
+            lines.append("  let %s = %s + 1" % (name, name))
+            lines.append("  echo \"read of cycle %d turned the cell of bit %d\"" % (index, bit))
+            lines.append("end")
+    return lines
+
+
 def firing_checks(cycles, name):
     """Count sense firings that had not resolved when sae fell, or by the time q is checked if
     sae is still high then: |so - sob| must exceed RESOLVED of the supply, well past the trip
@@ -464,7 +490,9 @@ def vcl_levels(cycles, name):
 
 def powerup_bench():
     """Power-up with slp = 0 and the clock running, POWERUP_IDLE cycles of men = 0 after the
-    supplies settle, then four reads of the power-up state, one a column."""
+    supplies settle, then four reads of the power-up state, one a column. The power-up state is
+    whatever the cells hold at each read's edge: the 10 mV start stands in for mismatch, and the
+    supply ramp can turn a cell against it."""
     words = [word(15, 0), word(11, 1), word(5, 2), word(1, 3)]
     ramp = 6
     cycles = [nop() for _ in range(ramp + POWERUP_IDLE)]
@@ -475,10 +503,13 @@ def powerup_bench():
     lines = header("Power-up of the 64x4 macro with slp at 0, idle cycles and reads",
                    cycles, supply="{%g+5*tclk}" % START)
     lines += power_up_imbalance()
+    cells = ["v(%s)" % CELL_NODE.format(row=address // 4, column=4 * bit + address % 4, node="q")
+             for address in words for bit in range(4)]
     lines += ["", ".save v(q0) v(q1) v(q2) v(q3) " + " ".join("v(xdut.xslice%d.vcl)" % bit for bit in range(4)),
+              ".save " + " ".join(cells),
               "", ".control", "let tstop = %s" % stop, "tran 1n $&tstop", "let vdd = vsupply"]
     lines += sample_times(cycles)
-    lines += read_checks(cycles, "errors")
+    lines += stored_read_checks(cycles, "errors")
     lines += vcl_levels(range(ramp, len(cycles)), "vcl")
     lines += ["let vcl_read = 0"]
     lines += larger("vcl_read", "max(vcl%d_0, vcl%d_1)" % (first, first))

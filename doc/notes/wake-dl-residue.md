@@ -1,14 +1,15 @@
 # dl residue after a wake, and how early sae can go
 
-saedrv (cells/saedrv.sp) takes sae and the read word-line stop (san) from the sixth delay pair
-(sdone). With sae from the third pair the wake benches once read four bits wrong (design review G7,
-doc/notes/sae-timing.md, "Taken back"). This note gives the cause of those wrong bits, read from the
-waveforms, and how early sae can go on the extracted slice. A build copy of saedrv with sae from the
-fourth pair (sd4) and its hold through two delay gates put sae 2.07 ns after the clock at ss
-(1.08 V, 0 C) instead of 2.50 ns, and the access time at 3.51 ns instead of 3.92 ns. It passed the
-read, wake, trimstep, march, burst and start-up benches, but failed 15 of the 16 bits of the
-power-up bench at ss, where 15 cells held the opposite of their power-up bias and were read as
-they stood, so the tree keeps the sixth pair.
+saedrv (cells/saedrv.sp) takes sae and the read word-line stop (san) from the fourth delay pair
+(sd4) and holds sae through two delay gates on it. With sae from the third pair the wake benches
+once read four bits wrong (design review G7, doc/notes/sae-timing.md, "Taken back"). This note
+gives the cause of those wrong bits, read from the waveforms, and how early sae can go on the
+extracted slice. The fourth pair puts sae 2.07 ns after the clock at ss (1.08 V, 0 C) instead of
+2.50 ns from the sixth, and the access time at 3.51 ns instead of 3.92 ns with the previous
+drawing of `sa`. It passed the read, wake, trimstep, march, burst and start-up benches, and read
+every cell of the power-up bench as the cell stood, but 15 of those 16 cells had come up against
+their power-up bias, which the power-up bench then took for read errors. That bench now checks each
+read against what its cell holds (the last section).
 
 ## Cause of G7
 
@@ -228,3 +229,31 @@ the wake benches at fs and ff, the block-energy bench and the slice
 benches. The pair-5 build copy ran only the read bench at ff, and the pair-3 copy only the read
 bench at ss and ff and the wake benches. The 141040b copy ran schematic, as that commit had no
 layout key; every other run here is on the extraction.
+
+## In the tree
+
+saedrv takes the fourth pair as in the copy above, together with the compact drawing of `sa`
+(doc/notes/slice-layout.md) and the power-up bench below. `signoff sim signoff/renfold.toml BENCH
+--corner C -j 1` on that tree, extracted:
+
+| Bench | Corner | Figure |
+|---|---|---|
+| read | ss | access 3.44 ns, bitline split 147.3 mV, 0 unresolved, 2.92 pJ |
+| trimstep | ff | step 2.76 mV at 85 C (2.45 mV at 27 C), systematic -4.32 / -4.95 mV, 0 of 188 firings unresolved |
+| trim, seeds 1 to 3 | ff | residual 0.07 to 1.18 mV, calibration error 1.25 to 1.35 mV |
+| powerup | ss, sf | 0 errors each |
+
+## Power-up bench
+
+The power-up bench reads four words of whatever the cells hold after the supply ramp. Its cells
+start with 10 mV on one node at zero supply, in a checkerboard, which stands in for the mismatch
+that picks a real cell's side, and the bench used to count every bit that differed from that
+checkerboard as a read error. The runs above show that the ramp can turn a cell against so small
+a start: with the fourth-pair copy and the previous drawing of `sa` 15 of 16 cells came up the
+other way and were read as they stood, while the tree with both changes keeps the checkerboard
+(row 15, column 0 holds 1.080 V at the edge of cycle 26 and q reads 1.080 V). Since nothing defines
+a cell's power-up content, tools/make_benches.py now writes the bench to count a q bit that
+differs from its cell's q node at the read's edge, and a cell whose value the read turns (its q
+node at the sample time against the edge). Both runs above (ss and sf) and the same bench on the
+tree before these changes (sixth pair, previous drawing, ss) give 0 errors, and in all three every
+cell held its checkerboard value.
