@@ -294,11 +294,11 @@ were worked on. Each was reproduced with the amplifier or slice alone before the
      - The wake decks start the MIM at its standby level, and there the third pair reads every
        bit. On the extraction the split on dl at ff rules out the third pair (3.8 mV) and leaves
        19.3 mV with the fourth. A build copy of saedrv with sae from the fourth pair gave 3.51 ns
-       at ss and passed read, wake, trimstep, march, burst and start-up, but failed 15 of 16 bits
-       in the power-up bench at ss, where 15 cells held the opposite of their power-up bias and
-       were read as they stood, so saedrv keeps the sixth pair. The residue
-       also bounds ``vcl`` at the wake: with the fourth pair wake_ss fails from a standby 0.2 V
-       above its settled level at ss, where the sixth pair reads every bit.
+       at ss and passed read, wake, trimstep, march, burst and start-up. In the power-up bench
+       at ss 15 cells came up against their 10 mV power-up bias and were read as they stood, so
+       that bench now checks each read against its cell's own node, and saedrv takes the fourth
+       pair. The residue also bounds ``vcl`` at the wake: with the fourth pair wake_ss fails
+       from a standby 0.2 V above its settled level at ss, where the sixth pair reads every bit.
      - ``wake_ss`` and ``wake_sf`` benches; ``read`` (split_dl_mv) and ``powerup`` benches.
    * - G8
      - The first drawing of the amplifier, extracted into the slice, cut the trim step at ff
@@ -407,9 +407,13 @@ kept.
      - With the extraction in the macro benches the read gave 4.52 ns at ss: each drawn slice
        puts 36 fF of wire on sae, which then rose in 0.6 ns. saedrv now drives sae with an inv_8,
        and a dlygate4sd1_1 on wlon brings the word line to 0.55 ns after pc at ss; sae is held
-       one delay gate past the chain's clear so that the slowest march firings resolve. The read
-       gives 3.93 ns at ss on the extraction (doc/notes/extracted-read-path.md). Open: the 3.5 ns
-       aimed at, the shorter dout path for a read of 0 and the cause of G7.
+       one delay gate past the chain's clear so that the slowest march firings resolve, which
+       gave 3.93 ns at ss on the extraction (doc/notes/extracted-read-path.md). With the cause of
+       G7 found at the bench's start, sae now comes from the fourth delay pair, held through two
+       delay gates, and with the compact drawing of ``sa`` the read gives 3.44 ns at ss
+       (doc/notes/wake-dl-residue.md). dout's read of 0 keeps its fourth gate: a q driver on the
+       second stage brought back 1.2 mV of history offset and slowed the read of 1
+       (doc/notes/dout-history-offset.md).
      - ``read`` bench at five corners (extracted slice).
    * - H3
      - vcl was not settled after a power-up with slp = 0 (the 1 pF MIM lifted it to 1.07 V at
