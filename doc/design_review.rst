@@ -309,9 +309,11 @@ were worked on. Each was reproduced with the amplifier or slice alone before the
      - Blocks the extracted slice in the macro benches (residual_offset range at ss).
      - The pair's drain lines and the dl and dlb routes are mirrored (x1 and x2 to the tail,
        and dl and dlb to pc, pcd, vcl and trim, now under 0.05 fF apart; dl and dlb to sae still
-       0.12 fF). The x1 and x2 wire and the input crossings of the latch gates remain, and the
-       macro benches keep the schematic slice (doc/notes/slice-layout.md).
-     - trimstep runs with build copies of the extraction at ff; ``signoff/slice.toml``.
+       0.12 fF). Each trim group is now one PMOS strip, which brought x1 and x2 to 5.7 fF of
+       wire with 0.80 fF between them, every coupling of inp, inn, x1 and x2 within 0.04 fF of
+       its mirror, and node a of a unit to 0.40u for the step, and every macro bench simulates
+       the extraction (doc/notes/slice-layout.md, doc/notes/slice-trim-extracted.md).
+     - trimstep and trim on the extraction; ``signoff/slice.toml``.
 
 Review of the trim sequencer
 ----------------------------
