@@ -19,6 +19,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from tools import trim_search
+from tools.netlist import subckt_elements as netlist_elements
 from tools.spice_session import Session, SimulationError
 
 SEARCH_TEMP = 27.0
@@ -87,35 +88,24 @@ def access_devices(netlist):
     """The bitcell's access devices from the netlist, as (bitline pin, storage node, device line
     with the bitline, gate and storage node left as {bitline}, {gate} and {storage})."""
     devices = []
-    inside = False
-    with open(netlist) as handle:
-        for line in handle:
-            tokens = line.split()
-            if not tokens:
-                continue
-            if tokens[0].lower() == ".subckt":
-                inside = tokens[1] == "bitcell"
-                continue
-            if tokens[0].lower() == ".ends":
-                inside = False
-                continue
-            if not inside or not tokens[0].lower().startswith("x") or len(tokens) < 6:
-                continue
-            drain, gate, source = tokens[1:4]
-            if gate != "wl":
-                continue
-            if tokens[4] not in CELL_SUPPLIES:
-                raise ValueError("a bitcell access device with its bulk on %s" % tokens[4])
-            rest = [CELL_SUPPLIES[tokens[4]]] + tokens[5:]
-            if drain in ("bl", "blb"):
-                pin, storage = drain, source
-                fields = [tokens[0], "{bitline}", "{gate}", "{storage}"] + rest
-            elif source in ("bl", "blb"):
-                pin, storage = source, drain
-                fields = [tokens[0], "{storage}", "{gate}", "{bitline}"] + rest
-            else:
-                continue
-            devices.append((pin, storage, " ".join(fields)))
+    for tokens in netlist_elements(netlist, "bitcell"):
+        if not tokens[0].lower().startswith("x") or len(tokens) < 6:
+            continue
+        drain, gate, source = tokens[1:4]
+        if gate != "wl":
+            continue
+        if tokens[4] not in CELL_SUPPLIES:
+            raise ValueError("a bitcell access device with its bulk on %s" % tokens[4])
+        rest = [CELL_SUPPLIES[tokens[4]]] + tokens[5:]
+        if drain in ("bl", "blb"):
+            pin, storage = drain, source
+            fields = [tokens[0], "{bitline}", "{gate}", "{storage}"] + rest
+        elif source in ("bl", "blb"):
+            pin, storage = source, drain
+            fields = [tokens[0], "{storage}", "{gate}", "{bitline}"] + rest
+        else:
+            continue
+        devices.append((pin, storage, " ".join(fields)))
     if sorted(pin for pin, _, _ in devices) != ["bl", "blb"]:
         raise ValueError("no pair of access devices in the bitcell of %s" % netlist)
     return devices
@@ -140,20 +130,10 @@ def slice_wire(netlist, nets=("sae", "pc", "cs0")):
     """Wire of one slice on each net in fF: every capacitor of the slice's subcircuit that names
     the net, added. A schematic slice has none."""
     totals = dict((net, 0.0) for net in nets)
-    inside = False
-    with open(netlist) as handle:
-        for line in handle:
-            words = line.split()
-            if not words:
-                continue
-            keyword = words[0].lower()
-            if keyword == ".subckt":
-                inside = len(words) > 1 and words[1] == "slice"
-            elif keyword == ".ends":
-                inside = False
-            elif inside and keyword.startswith("c") and len(words) >= 4:
-                for net in set(words[1:3]) & set(nets):
-                    totals[net] += float(words[3]) * 1e15
+    for words in netlist_elements(netlist, "slice"):
+        if words[0].lower().startswith("c") and len(words) >= 4:
+            for net in set(words[1:3]) & set(nets):
+                totals[net] += float(words[3]) * 1e15
     return totals
 
 
