@@ -341,24 +341,13 @@ def test_every_trial_follows_a_read_that_left_its_history():
         q_before = 0 if current > bench.crossing else 1
 
 
-def test_trim_firing_never_serves_as_history():
+@pytest.mark.parametrize("trim, qdiff, left", [(True, 1.0, None), (False, 0.1, None), (False, 1.0, 1), (False, -1.0, 0)])
+def test_only_a_decided_read_serves_as_history(trim, qdiff, left):
     pause = 10e-9 + 2.8e-9 + trim_bench.READ_DELAY
-    session, bench = fake_bench(firing_values(1.0, pause))
-    bench.set_mode(True)
+    session, bench = fake_bench(firing_values(qdiff, pause))
+    bench.set_mode(trim)
     bench.fire()
-    assert bench.last_read_q is None
-    bench.set_mode(False)
-    bench.fired = 1
-    bench.fire()
-    assert bench.last_read_q == 1
-
-
-def test_undecided_read_never_serves_as_history():
-    pause = 10e-9 + 2.8e-9 + trim_bench.READ_DELAY
-    session, bench = fake_bench(firing_values(0.1, pause))
-    bench.set_mode(False)
-    bench.fire()
-    assert bench.last_read_q is None
+    assert bench.last_read_q == left
 
 
 def test_offset_outside_a_narrow_bracket_searches_wider():
