@@ -3,7 +3,10 @@
 signoff/renfold.toml gives the slice its `layout` key, so every macro bench simulates the
 extraction of the drawn slice (capacitance only) with the schematic of every other block. This
 note records what the extraction did to the read at ss, 1.08 V, 0 C, and the two changes that
-brought the access time back under its limit.
+brought the access time back under its limit. Its figures are for the drawing of `sa` with one
+strip a trim unit and for sae from the sixth delay pair. saedrv now takes sae from the fourth
+pair and holds it through two delay gates, and `sa` has one strip a trim group; the read with
+both is in doc/notes/wake-dl-residue.md.
 
 ## What the extraction added
 
