@@ -40,37 +40,36 @@ for each size beside the device.
 
 ## Results
 
-Every figure below is from the clean-clone `.ci/run` of the commit "Start-up bench at 200 ps
-largest step, as the other macro decks: 1 ns stopped its supply ramp at fs", unless its row names
-another run. It passed in 4700 s on 8 cores and ended SIGNOFF OPEN for renfold (open:
-read_energy, model_agreement) and SIGNOFF PASS for the drawn slice alone. The run of the commit
-before it gave the same value in every row but start-up, whose fs run stopped there with
-"Timestep too small" in the supply ramp. Every macro bench simulates the extraction of the drawn slice (capacitance only)
-with the schematic of every other block; signoff's own table says "on the schematic" for every
-row, since the other blocks are not drawn. Worst is the worst corner of those listed.
+Every figure below is from the clean-clone `.ci/run` of the commit "Trim bench tests: which
+firings serve as a history read, in one table", unless its row names another run. It passed in
+3866 s on 8 cores and ended SIGNOFF OPEN for renfold (open: read_energy, model_agreement) and
+SIGNOFF PASS for the drawn slice alone. The commits after it change only documents. Every macro
+bench simulates the extraction of the drawn slice (capacitance only) with the schematic of every
+other block; signoff's own table says "on the schematic" for every row, since the other blocks are
+not drawn. Worst is the worst corner of those listed.
 
 | Figure | Limit | Worst | Corner of the worst | Corners run | Status |
 |---|---|---|---|---|---|
 | march bit errors, typical (function_typical) | 0 | 0 bits | tt | tt | met |
 | march bit errors (bit_errors) | 0 | 0 bits | all | tt ss ff sf fs | met, extracted slice |
 | march and read firings unresolved when sae falls (march_unresolved, read_unresolved) | 0 | 0 | all | tt ss ff sf fs | met |
-| access time, clk pin to q (access_time) | at most 4.0 ns | 3.92 ns | ss | tt ss ff sf fs | met, extracted slice |
-| access time, stretch | at most 3.0 ns | 3.92 ns | ss | tt ss ff sf fs | missed (stretch) |
-| bitline split at sae (bitline_split) | at least 50 mV | 195 mV | ss | tt ss ff sf fs | met, extracted slice |
-| read energy (read_energy) | at most 2.5 pJ | 3.90 pJ | tt | tt | missed; pending after three recorded attempts on the schematic slice (3.13 pJ there; doc/notes/read-energy.md) |
-| residual offset after trim, 20 seeds (residual_offset) | at most 4 mV | 2.44 mV | fs (seed 2) | tt ss ff sf fs | met, extracted slice; 100 of 100 samples gave a value |
-| offset before trim, mid code, 20 seeds | reported | -11.9 to +1.9 mV | ff | tt ss ff sf fs | reported |
-| trim-mode offset less read offset, 20 seeds (trim_calibration, project row) | at most 2.0 mV | 1.79 mV | ff (seed 13) | tt ss ff sf fs | met |
-| trim step at ff, 85 C (trim_step_ff, project row) | at most 3.2 mV | 3.01 mV | ff | ff | met (stretch) |
-| input-referred noise, estimate (input_noise) | at most 0.8 mV rms | 0.192 mV rms | ss, 85 C | ss, 85 C | met, and the 0.5 mV stretch |
-| array standby current (standby_current) | at most 200 nA | 180.3 nA | ff | ff | met |
+| access time, clk pin to q (access_time) | at most 4.0 ns | 3.44 ns | ss | tt ss ff sf fs | met, extracted slice |
+| access time, stretch | at most 3.0 ns | 3.44 ns | ss | tt ss ff sf fs | missed (stretch) |
+| bitline split at sae (bitline_split) | at least 50 mV | 147 mV | ss | tt ss ff sf fs | met, extracted slice |
+| read energy (read_energy) | at most 2.5 pJ | 3.87 pJ | tt | tt | missed; pending after three recorded attempts on the schematic slice (3.13 pJ there; doc/notes/read-energy.md) |
+| residual offset after trim, 20 seeds (residual_offset) | at most 4 mV | 2.20 mV | tt (seed 18) | tt ss ff sf fs | met, extracted slice; 100 of 100 samples gave a value |
+| offset before trim, mid code, 20 seeds | reported | -9.96 to +2.62 mV | ff | tt ss ff sf fs | reported |
+| trim-mode offset less read offset, 20 seeds (trim_calibration, project row) | at most 2.0 mV | 1.53 mV | ff (seed 17) | tt ss ff sf fs | met |
+| trim step at ff, 85 C (trim_step_ff, project row) | at most 3.2 mV | 2.76 mV | ff | ff | met (stretch) |
+| input-referred noise, estimate (input_noise) | at most 0.8 mV rms | 0.194 mV rms | ss, 85 C | ss, 85 C | met, and the 0.5 mV stretch |
+| array standby current (standby_current) | at most 200 nA | 180.35 nA | ff | ff | met |
 | start-up errors (startup) | 0 | 0 bits | all | tt ss ff sf fs | met |
 | wake from a settled standby (wake_*_errors) | 0 | 0 bits | all | ss sf fs ff | met |
-| power-up with slp at 0, 20 cycles of men = 0 (powerup_errors, project row) | 0 | 0 bits | all | ss sf | met |
+| power-up with slp at 0, 20 cycles of men = 0, each read against its cell (powerup_errors, project row) | 0 | 0 bits | all | ss sf | met |
 | six one-cycle standbys in a row (burst_errors, burst_unresolved, project rows) | 0 | 0 bits, 0 firings | ss | ss | met |
-| `vcl` at the first read after them, above its awake level (burst_vcl_rise, project row) | at most 60 mV | 59.0 mV | ss | ss | met, 1.6% to spare (51.4 mV on the schematic slice before the extraction) |
-| bitcell read margin, mean less three sigma of 20 seeds (cell_read_margin) | at least 100 mV | 163.5 mV | fs | fs | met |
-| bitcell write margin, mean less three sigma of 20 seeds (cell_write_margin) | at least 50 mV | 93.1 mV | sf | sf | met |
+| `vcl` at the first read after them, above its awake level (burst_vcl_rise, project row) | at most 60 mV | 59.0 mV | ss | ss | met, 1.6% to spare; the climb levels off near 61 mV (doc/notes/burst-standby.md) |
+| bitcell read margin, mean less three sigma of 20 seeds (cell_read_margin) | at least 100 mV | 164.0 mV | fs | fs | met |
+| bitcell write margin, mean less three sigma of 20 seeds (cell_write_margin) | at least 50 mV | 78.7 mV | sf | sf | met |
 | model agreement (model_agreement) | | not built | | | pending |
 | failed tests of the sequencer bench (sequencer_bench) | 0 | 0 of 28 | | logic, no corner | met (Icarus; 14 tests at VOTES 5 and SETTLE 20, 14 at VOTES 3 and SETTLE 0) |
 | sequencer output bits unknown after reset (sequencer_reset) | 0 | 0 of 34 | | logic, no corner | met |
@@ -78,17 +77,19 @@ row, since the other blocks are not drawn. Worst is the worst corner of those li
 | sequencer setup slack, 5% derate (flow_setup_slow, flow_setup_fast) | at least 0 ns | 0.266 ns | slow, 1.08 V, 125 C | slow, fast | met (0.705 ns at fast) |
 | sequencer hold slack, 5% derate (flow_hold_slow, flow_hold_fast) | at least 0 ns | 0.193 ns | fast, 1.32 V, -40 C | slow, fast | met (0.460 ns at slow) |
 | planted logic fault (sequencer_last_vote) | caught | caught | | | caught (the faults check); the circuit and layout faults are not built |
-| drawn slice, DRC and LVS (signoff/slice.toml) | 0 errors, match | 0 errors, circuits match (netgen) | | | met; 3279 um2 |
-| slice_dl_split, extracted slice alone (project row) | at least 50 mV | 87.8 mV | ss | tt ss ff sf fs | met (signoff/slice.toml, extracted) |
-| 64-word march (`make march64`) | 0 | 0 bits, 0 unresolved | | ss ff | met on the schematic slice, from `make march64` on the commit "Drawn read slice: Magic Tcl scripts ..."; not run on the extraction, nor at tt |
+| drawn slice, DRC and LVS (signoff/slice.toml) | 0 errors, match | 0 errors, circuits match (netgen) | | | met; 3014 um2 |
+| slice_dl_split, extracted slice alone (project row) | at least 50 mV | 87.9 mV | ss | tt ss ff sf fs | met (signoff/slice.toml, extracted) |
+| 64-word march (`make march64`) | 0 | 0 bits, 0 unresolved | | ss ff | met on the schematic slice with sae from the sixth delay pair, from `make march64` on the commit "Drawn read slice: Magic Tcl scripts ..."; not run on the extraction, nor at tt |
 
-Read figures a corner in that run: access 2.13 ns (tt), 3.92 ns (ss), 1.52 ns (ff), 2.82 ns
-(sf), 2.72 ns (fs); bitline split at sae 195 mV (ss) to 402 mV (ff); read energy 3.90 pJ at tt.
-Worst residual a corner: fs 2.44, ff 2.16, tt 2.01, sf 1.59, ss 1.49 mV; worst calibration error
-a corner: ff 1.79, fs 1.14, tt 1.10, sf 0.77, ss 0.51 mV. What the extraction changed in the read
-path and why sae is now driven by an inv_8 and held one delay gate longer is in
-doc/notes/extracted-read-path.md, and the trim units in doc/notes/slice-trim-extracted.md. The
-open items and their reasons are in `signoff/pending`.
+Read figures a corner in that run: access 1.87 ns (tt), 3.44 ns (ss), 1.39 ns (ff), 2.46 ns
+(sf), 2.40 ns (fs); bitline split at sae 147 mV (ss) to 310 mV (ff); split on dl at sae 39.1 mV
+(ss), 33.6 mV (tt), 19.3 mV (ff), 23.4 mV (sf), 34.4 mV (fs); read energy 3.87 pJ at tt. Worst
+residual a corner: tt 2.20, sf 2.11, ff 1.94, fs 1.51, ss 1.19 mV; worst calibration error a
+corner: ff 1.53, tt 1.00, fs 0.91, sf 0.76, ss 0.49 mV. The trim bench took 1.80 CPU minutes a
+sample on average and 2.52 at the most, with every core busy. sae comes from the fourth delay
+pair (doc/notes/wake-dl-residue.md), the trim array of `sa` is one strip a group
+(doc/notes/slice-layout.md, doc/notes/slice-trim-extracted.md), and the open items and their
+reasons are in `signoff/pending`.
 
 ## Ports
 
