@@ -232,3 +232,26 @@ firings and 1.36 to 1.46, so the 15 samples average 1.59 CPU minutes, 1.97 at mo
 waveforms of ss seed 1 (so, sob, dl, dlb, sae and q written out at the end of a hand run of the
 bench) show q at the trial's history before every trial of the two read searches, whether a
 history read or the trial before set it.
+
+The clean-clone `.ci/run` of the commit "Trim bench tests: which firings serve as a history read,
+in one table" (sae from the fourth pair, one strip a trim group, the trim bench above) passed in
+3866 s on 8 cores. Wall time of each bench with the other cores busy, from the times of the files
+in its run folders, added over the runs:
+
+| Bench | Runs | Total | Longest run |
+|---|---|---|---|
+| trim | 100 | 182 min | 2.5 min |
+| march | 5 | 159 min | 33.3 min |
+| read | 5 | 50 min | 10.7 min |
+| startup | 5 | 43 min | 8.8 min |
+| wake_ss, wake_sf, wake_fs, wake_ff | 4 | 25 min | 6.4 min |
+| cell | 40 | 13 min | 0.4 min |
+| powerup, burst | 3 | 12.6 min | 5.1 min |
+| trimstep | 1 | 11.2 min | 11.2 min |
+| standby, noise, flow, sequencer | 4 | 3.5 min | 1.9 min |
+
+The trim bench printed 1.80 CPU minutes a sample on average and 2.52 at the most (tt seed 19, 32
+firings after a bracket miss). By corner the averages were ff 2.25 (35 firings), fs 1.87 (35), tt
+1.85 (27), ss 1.55 (25) and sf 1.50 (25) CPU minutes. With every core busy a firing costs about
+4 s of CPU time, against 3.2 s to 3.4 s in the runs by hand above with 8 to 9 simulations on the
+machine, so the averages of a sign-off run come out about a fifth above those runs.
