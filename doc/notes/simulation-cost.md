@@ -254,4 +254,5 @@ The trim bench printed 1.80 CPU minutes a sample on average and 2.52 at the most
 firings after a bracket miss). By corner the averages were ff 2.25 (35 firings), fs 1.87 (35), tt
 1.85 (27), ss 1.55 (25) and sf 1.50 (25) CPU minutes. With every core busy a firing costs about
 4 s of CPU time, against 3.2 s to 3.4 s in the runs by hand above with 8 to 9 simulations on the
-machine, so the averages of a sign-off run come out about a fifth above those runs.
+machine, so the average of a sign-off run came out above those runs (1.80 against 1.59 CPU
+minutes).
