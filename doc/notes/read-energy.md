@@ -179,7 +179,10 @@ line 0.27 ns earlier at ss (doc/notes/extracted-read-path.md), `signoff sim sign
 limit). The drawn slices add about 36 fF of wire on sae, 31 fF on pc and 36 fF on each of dl and
 dlb a slice, all switched in every read. With sae then held one delay gate longer and the
 0.49u trim units, the clean-clone `.ci/run` of the commit "Start-up bench at 200 ps largest step
-..." gave 3.90 pJ at tt. No attempt was made on the extraction; the row stays pending.
+..." gave 3.90 pJ at tt. With sae and the read word-line stop from the fourth delay pair, sae
+held through two delay gates and one strip a trim group in `sa`, the clean-clone `.ci/run` of the
+commit "Trim bench tests: which firings serve as a history read, in one table" gave 3.87 pJ at
+tt. No attempt was made on the extraction; the row stays pending.
 
 ## Landed design
 
