@@ -63,7 +63,8 @@ other word line rose above 2 mV. This was looked at at ss only. sae is timed fro
 same delay pairs, so the split at sae does not move.
 
 The trim bench loads the window's pc, cs0 and sae with three more slices; those loads now include
-the drawn wire of each slice (31 fF, 9.5 fF and 36 fF, tools/trim_bench.py).
+the drawn wire of each slice (31 fF, 9.5 fF and 36 fF), which tools/trim_bench.py now sums from
+the slice's extraction in each run.
 
 ## Result
 
