@@ -185,6 +185,11 @@ def power_up_imbalance():
                     lambda value: ("0.01", "0") if value else ("0", "0.01"))
 
 
+def counted(name, condition, message):
+    """Control lines that add one to name and echo message when condition holds."""
+    return ["if %s" % condition, "  let %s = %s + 1" % (name, name), "  echo \"%s\"" % message, "end"]
+
+
 def read_checks(cycles, name):
     """Count wrong q bits just before the edge that follows each read."""
     lines = ["let %s = 0" % name, "let half = vdd/2"]
@@ -196,10 +201,7 @@ def read_checks(cycles, name):
             label = "s%d_%d" % (index, bit)
             lines.append("meas tran %s find v(q%d) at=$&t%d" % (label, bit, index))
             test = "<" if expected else ">"
-            lines.append("if %s %s half" % (label, test))
-            lines.append("  let %s = %s + 1" % (name, name))
-            lines.append("  echo \"miss in cycle %d, bit %d\"" % (index, bit))
-            lines.append("end")
+            lines += counted(name, "%s %s half" % (label, test), "miss in cycle %d, bit %d" % (index, bit))
     return lines
 
 
@@ -218,14 +220,10 @@ def stored_read_checks(cycles, name):
             lines.append("meas tran %s find v(q%d) at=$&t%d" % (read_label, bit, index))
             lines.append("meas tran %s find %s at=$&edge" % (before, cell))
             lines.append("meas tran %s find %s at=$&t%d" % (after, cell, index))
-            lines.append("if (%s - half)*(%s - half) < 0" % (read_label, before))
-            lines.append("  let %s = %s + 1" % (name, name))
-            lines.append("  echo \"miss in cycle %d, bit %d\"" % (index, bit))
-            lines.append("end")
-            lines.append("if (%s - half)*(%s - half) < 0" % (after, before))
-            lines.append("  let %s = %s + 1" % (name, name))
-            lines.append("  echo \"read of cycle %d turned the cell of bit %d\"" % (index, bit))
-            lines.append("end")
+            lines += counted(name, "(%s - half)*(%s - half) < 0" % (read_label, before),
+                             "miss in cycle %d, bit %d" % (index, bit))
+            lines += counted(name, "(%s - half)*(%s - half) < 0" % (after, before),
+                             "read of cycle %d turned the cell of bit %d" % (index, bit))
     return lines
 
 
@@ -245,10 +243,7 @@ def firing_checks(cycles, name):
         for bit in range(4):
             label = "f%d_%d" % (index, bit)
             lines.append("meas tran %s find sense%d at=$&end%d" % (label, bit, index))
-            lines.append("if abs(%s) < resolved" % label)
-            lines.append("  let %s = %s + 1" % (name, name))
-            lines.append("  echo \"unresolved firing in cycle %d, bit %d\"" % (index, bit))
-            lines.append("end")
+            lines += counted(name, "abs(%s) < resolved" % label, "unresolved firing in cycle %d, bit %d" % (index, bit))
     return lines
 
 

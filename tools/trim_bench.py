@@ -44,7 +44,7 @@ RESIDUAL_ITERATIONS = 5
 HISTORY_ITERATIONS = 2
 CALIBRATION_ITERATIONS = 4
 BEFORE_ITERATIONS = 4
-# the read before a measured one is driven hard to the q that the measured read follows
+# a measured read whose firing before left another q follows a read driven hard to its q
 HISTORY_CURRENT = 5.0e-6
 # at 85 C the step, and with it the residual and the half-step load of trim mode, reaches about
 # 3 mV at ff, past the brackets above, so there they start four times as wide with two iterations
