@@ -43,7 +43,10 @@ for each size beside the device.
 Every figure below is from the clean-clone `.ci/run` of the commit "Trim bench tests: which
 firings serve as a history read, in one table", unless its row names another run. It passed in
 3866 s on 8 cores and ended SIGNOFF OPEN for renfold (open: read_energy, model_agreement) and
-SIGNOFF PASS for the drawn slice alone. The commits after it change only documents. Every macro
+SIGNOFF PASS for the drawn slice alone. The clean-clone run of the commit "Bench generator: one
+helper writes the counted checks ..." (the same decks from a shorter generator) passed in 3733 s
+with the same signoff table; its trim bench took 1.66 CPU minutes a sample on average and 2.19 at
+the most. The commits after it change only documents. Every macro
 bench simulates the extraction of the drawn slice (capacitance only) with the schematic of every
 other block; signoff's own table says "on the schematic" for every row, since the other blocks are
 not drawn. Worst is the worst corner of those listed.
