@@ -197,8 +197,8 @@ against the netlists before it was kept.
      - Blocks standby_current.
      - Stacked write-driver pull-downs, short-channel wake switch and bleed footer, and a
        standby clamp of a PMOS diode over an NMOS diode that puts the source line at 0.785 V
-       at ff, 181.3 nA, with retention checked at fs, 85 C over 10 mismatch samples
-       (doc/notes/standby-current.md).
+       at ff, 181.3 nA with nominal devices (over 200 nA with device mismatch), with
+       retention checked at fs, 85 C over 10 mismatch samples (doc/notes/standby-current.md).
      - ``standby`` bench, ``benches/blocks/standby_slice.sp`` and ``standby_long.sp``, the
        ``wake_*_errors`` rows.
    * - F5

@@ -3,7 +3,8 @@
 In standby each slice's source line and its bitlines sit on `vcl`, which the always-on narrow
 diode pair of the clamp feeds from vdda. The array takes 181.3 nA from vdda at ff, 1.32 V, 85 C,
 against the limit of 200 nA (`signoff sim signoff/renfold.toml standby --corner ff`, schematic,
-both 1 us means 181.32 nA). The source lines then sit at 0.785 V. The landed macro took 291.1 nA
+both 1 us means 181.32 nA). That figure is for nominal devices; with device mismatch the current
+exceeds 200 nA at this corner. The source lines then sit at 0.785 V. The landed macro took 291.1 nA
 with its source lines at 1.082 V.
 
 ## Where the current goes

@@ -105,7 +105,7 @@ The macro benches, with the capacitor in every slice (schematic):
 
 | Bench | Corner | Before | After |
 |---|---|---|---|
-| standby, array current | ff, 1.32 V, 85 C | 181.3 nA | 180.5 nA |
+| standby, array current, nominal devices | ff, 1.32 V, 85 C | 181.3 nA | 180.5 nA |
 | wake_ss, read errors | ss | 0 | 0 |
 | wake_sf, read errors | sf | 0 | 0 |
 | wake_fs, read errors | fs | 0 | 0 |
@@ -161,7 +161,7 @@ have a higher threshold and lose capacitance at the low vdda - `vcl` of the hot 
 L = 3 um holds about 0.9 pF per 100 um2 there.
 
 With 32u/3u the restore was met at every crossing and at sf and ss (1.75 mV and 1.90 mV at the
-worst crossing), and the standby current at ff was 181.2 nA. It failed elsewhere:
+worst crossing), and the standby current at ff was 181.2 nA (nominal devices). It failed elsewhere:
 
 - At 0 C the cells leak only picoamperes, and the capacitor's gate current of a few picoamperes
   raised the standby level of `vcl`. After 10 ms of standby `vcl` stood at 0.689 V at ss (0.636 V
