@@ -54,10 +54,10 @@ and every firing resolved. The deck starts `vcl` just under its idle level so th
 high. Without the hold-off the slice run above gives 82 mV after six standbys, still climbing.
 
 On the same tree the march at ss (0 bit errors, 0 unresolved firings, 1797 s of CPU), the
-start-up bench at ss and sf (0 errors each), the standby bench at ff (180.5 nA, nominal devices) and the four
-wake benches at their corners (0 errors, 0 unresolved) pass, all `signoff sim`, schematic. The
-read and trim benches were not run, the march only at ss and the start-up bench only at ss and
-sf.
+start-up bench at ss and sf (0 errors each), the standby bench at ff (180.5 nA, nominal devices)
+and the four wake benches at their corners (0 errors, 0 unresolved) pass, all `signoff sim`,
+schematic. The read and trim benches were not run, the march only at ss and the start-up bench
+only at ss and sf.
 
 ## Bench start
 
